@@ -1,0 +1,1 @@
+"""ragpll scripts: ngspice runner and waveform measurements."""

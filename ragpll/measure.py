@@ -110,3 +110,13 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
     time = data[:, 0]
     return time, {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+
+
+def counts_between(edges, marks):
+    """Number of edges in each interval [marks[k], marks[k+1])."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2 or np.any(np.diff(marks) <= 0):
+        raise MeasureError("need two or more increasing marks")
+    index = np.searchsorted(edges, marks, side="left")
+    return np.diff(index)

@@ -126,3 +126,18 @@ def test_missing_and_garbled_files_fail(tmp_path):
         measure.read_wrdata(good, ["a"])
     time, data = measure.read_wrdata(good, ["a", "b"])
     assert data["b"][1] == 4
+
+
+def test_counts_between_marks():
+    ring = np.arange(0, 200) * 1.0e-9
+    fb = np.array([0.5e-9, 39.5e-9, 79.5e-9])
+    assert list(measure.counts_between(ring, fb)) == [39, 40]
+    # an edge exactly on a mark belongs to the interval that it opens
+    assert list(measure.counts_between(ring, np.array([1e-9, 5e-9, 9e-9]))) == [4, 4]
+
+
+def test_counts_between_needs_increasing_marks():
+    with pytest.raises(measure.MeasureError):
+        measure.counts_between(np.arange(10.0), np.array([5.0, 2.0]))
+    with pytest.raises(measure.MeasureError):
+        measure.counts_between(np.arange(10.0), np.array([5.0]))

@@ -1,0 +1,44 @@
+* startup: power-down release with the reference running and the divider held, so run stays low
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include cells/ragpll.sp
+.include benches/divider.inc
+.model counters d_cosim simulation="$ROOT/build/cosim/divider_cosim.so" delay=200p
+
+vsupply vdd 0 {vdd}
+vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+rpd pd_src pd 1k
+vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 19.95n 40n)
+rref ref_src ref 1k
+vrst rst_src 0 0
+rrst rst_src rst_n 1k
+xtop vdd 0 pd ref clk_out div_clk mc fb run ragpll
+xdiv vdd 0 div_clk rst_n mc fb run divider_harness m=40
+cload clk_out 0 50f
+
+.option method=gear reltol=1e-4
+.control
+save v(xtop.vbn) v(xtop.vctrl) v(xtop.p0) v(xtop.n0) v(run)
+tran 5p 420n 0 20p
+
+* hand-off: vbn inside 2% of its value at the end, for good
+meas tran vbn_final avg v(xtop.vbn) from=400n to=420n
+let vbn_error = abs(v(xtop.vbn) - vbn_final) / vbn_final
+meas tran t_settled when vbn_error=0.02 fall=last
+let bias_ns = (t_settled - 20n) * 1e9
+
+* ring frequency before run would rise
+meas tran t_b when v(xtop.p0)=v(xtop.n0) rise=9 from=375n
+meas tran t_c when v(xtop.p0)=v(xtop.n0) rise=1 from=375n
+let f_start_mhz = 8 / (t_b - t_c) / 1e6
+
+* drift of vctrl while the detector idles
+meas tran vctrl_handoff find v(xtop.vctrl) at=t_settled
+meas tran vctrl_end find v(xtop.vctrl) at=420n
+let vctrl_drift_mv = (vctrl_end - vctrl_handoff) * 1e3
+meas tran run_max max v(run)
+
+echo "bias_ns = $&bias_ns"
+echo "f_start_mhz = $&f_start_mhz"
+echo "vctrl_drift_mv = $&vctrl_drift_mv"
+.endc
+.end

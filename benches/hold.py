@@ -18,29 +18,24 @@ TOLERANCE = 1e-3
 FIRST_FB_LIMIT = 0.5e-9
 
 
-def start_point(header, netlist, folder, f_start):
-    """vctrl for f_start from bias_gen and vco_core alone, vctrl forced through 1 kohm."""
-    points = np.linspace(0.40, 0.70, 7)
-    deck = f"""* open-loop tuning points
-.include {header}
-.include {netlist}
-vdd vdd 0 {{vdd}}
-vpd pd 0 0
-vset vset 0 0.5
-rset vset vctrl 1k
-xbias vdd 0 pd vctrl vbn vbp vbl bias_gen
-xring vdd 0 vbn vbp p0 n0 p1 n1 p2 n2 p3 n3 vco_core
-.ic v(p0)={{vdd}} v(n0)=0.5
-.option method=gear reltol=1e-4
+def start_point(header, netlist, folder, vdd, f_start):
+    """vctrl for f_start, from the top with its detector idle and vctrl forced through 1 kohm."""
+    points = np.linspace(0.45, 0.65, 5)
+    rst = "vrst rst_src 0 0"
+    deck = wholeloop.preamble("open-loop tuning points", header, netlist)
+    deck += wholeloop.top(40, rst, "vref ref_src 0 0")
+    deck += f"""vset vset 0 0.5
+rset vset xtop.vctrl 1k
+.ic v(xtop.p0)={vdd} v(xtop.n0)=0.5
 .control
-let points = vector({len(points)})
+save v(xtop.p0) v(xtop.n0)
 """
     for k, v in enumerate(points):
         deck += f"""alter vset dc = {v:.4f}
-tran 2p 50n 0 5p
-meas tran ta when v(p0)=v(n0) rise=4
-meas tran tb when v(p0)=v(n0) rise=12
-let f{k} = 8 / (tb - ta)
+tran 5p 40n 0 10p
+meas tran ta when v(xtop.p0)=v(xtop.n0) rise=4
+meas tran tb when v(xtop.p0)=v(xtop.n0) rise=10
+let f{k} = 6 / (tb - ta)
 echo "point{k} = {v:.4f} $&f{k}"
 """
     deck += ".endc\n.end\n"
@@ -48,7 +43,7 @@ echo "point{k} = {v:.4f} $&f{k}"
     freqs = []
     for k, v in enumerate(points):
         line = [l for l in out.splitlines() if l.startswith(f"point{k} = ")]
-        if len(line) != 1:
+        if len(line) != 1 or len(line[0].split()) != 4:
             raise SystemExit(f"start point {k} gave no frequency")
         freqs.append(float(line[0].split()[3]))
     freqs = np.array(freqs)
@@ -71,7 +66,7 @@ def loop_deck(header, netlist, vdd, m, vctrl, ref_delay, stop, save):
 .ic v(xtop.vctrl)={vctrl:.5f} v(xtop.p0)={{vdd}} v(xtop.n0)={vctrl:.5f}
 .control
 save {save} i(vmeter)
-tran 5p {stop:.4e} 0 10p uic
+tran 5p {stop:.4e} 0 10p
 meas tran tfb when v(fb)={vdd / 2} rise=1
 echo "first_fb = $&tfb"
 meas tran idd avg i(vmeter) from={max(stop - 0.2e-6, 0):.4e} to={stop:.4e}
@@ -91,7 +86,7 @@ def main():
     f_target = args.m * F_REF
     f_start = 0.975 * f_target
 
-    vctrl = start_point(header, netlist, folder, f_start)
+    vctrl = start_point(header, netlist, folder, vdd, f_start)
     print(f"vctrl_start = {vctrl:.4f}")
 
     # first pass: ref held low, find the first fb edge

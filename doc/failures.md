@@ -1,0 +1,76 @@
+# Design failures
+
+Each entry is a failure met while designing, with its symptom, cause and fix. Figures are from schematic runs at the corner named.
+
+## Ring ran at 2.2 GHz at the planned current
+Symptom: a four-stage ring of minimum-length symmetric loads ran at 2.2 GHz with 244 uA a stage at tt.
+Cause: with L = 0.13 um loads the stage capacitance was only about 27 fF, far below what 1.0 GHz needs at that current.
+Fix: loads of 10 um / 0.3 um, which put 1.0 GHz at 160 uA a stage and vctrl = 0.58 V (stage delay table, tt).
+
+## DC sweep of the bias generator fell into the dead state
+Symptom: at ss_cold the sweep landed in the zero-current state and reported a singular matrix at the pump tail stacks.
+Cause: the dead state is a valid DC solution of any self-biased loop, and the off stacks leave floating nodes when cold.
+Fix: biasdc starts each sweep with a push into vbn that fades out, biasloop uses a push that is zero above 0.15 V, and both set rshunt = 1e12.
+
+## Replica error of 73 mV at the window's low end
+Symptom: at tt the replica output missed vctrl by 73 mV at the low-vctrl end of the tuning window.
+Cause: the amplifier output cannot rise above its pair's source, but the crushed replica there needs vbn near 1 V. The pumps crush exactly like the replica, so the window reached into that region.
+Fix: narrower pump switches, so that the pumps leave the window first. The error is now 0.95 mV at tt and at most 1.7 mV at the slow corners.
+
+## Window's low-frequency end near 1 GHz at ff_hot
+Symptom: pump 1 fell below 90% of x times the replica tail current over much of the range at ff_hot.
+Cause: the stacked pump tail tracks the unit tail 7% low at ff_hot and 9% high at ss_cold.
+Fix: pump 1 is set 5% above a quarter at tt (x = 0.2625).
+
+## First pump mismatch reading of -12.7%
+Symptom: the cp bench gave -12.7% at tt.
+Cause: the DN mirror was still letting go during the UP reading, and the 10 ohm hold resistor moved vctrl by 1 mV between the two readings.
+Fix: UP is measured first, then DN, with vctrl held through 1 ohm.
+
+## DN took 60 ns to settle
+Symptom: the DN current of pump 1 settled in 60 ns.
+Cause: the 100 um2 mirror devices at L = 4 um put about 4 pF on the mirror node.
+Fix: L = 2 um, which settles in about 25 ns.
+
+## Start-up stalled after hand-off
+Symptom: the bias generator stalled about 250 ns after hand-off.
+Cause: C2 held vbp near vdd, so the amplifier tail, which sits on vbp, stayed off.
+Fix: vbp and vbl follow vctrl through switches during start-up.
+
+## Hand-off overshoot at the fast corners
+Symptom: the ring started near 1.1 GHz at the fast corners.
+Cause: the single-speed vctrl pull-down ran past the hand-off point before the detector released it.
+Fix: a two-speed pull-down, fast until a detector at a quarter of the hand-off current fires, then slow.
+
+## Power-down current of the pump at ff_hot
+Symptom: cp drew 2.35 uA in power-down at ff_hot.
+Cause: the start-up pull-down in bias_gen leaked that much when hot, fed through the vctrl clamp.
+Fix: a stacked enable switch under the pull-downs.
+
+## Bias amplifier pair g_m below 1 mS
+Symptom: the input pair's g_m was 0.8 mS at 1.0 GHz, tt.
+Fix: a wider pair and tail, 1.16 mS now.
+
+## Loop-break switch flattened by the netlister
+Symptom: the whole-loop bench under signoff stopped with 'device already exists' in bias_gen.
+Cause: bias_gen opened its amplifier output for the loop-gain bench with a .if on a parameter, and signoff's netlister keeps both branches of a .if.
+Fix: bias_gen is built from two subcircuits, bias_core and bias_output, and biasloop joins them with Tian's probe between them. The product netlist has no switch.
+
+## PFD gain step at zero phase offset
+Symptom: with one mirrored AND gate for each flip-flop, UP minus DN jumped by about 106 ps around zero offset.
+Cause: the upper and lower inputs of a stacked CML AND have different delays, and each flip-flop was cleared by a different gate.
+Fix: one shared reset AND built from two gates with their inputs swapped.
+
+## UP stuck high for large offsets
+Symptom: when fb arrived while ref was low, UP never cleared.
+Cause: the slave latch's clear device in the hold branch (1 um) was weaker than its hold pair (1.5 um).
+Fix: hold pair 1 um, clear 2 um.
+
+## Converter duty cycle unstable behind a CML buffer
+Symptom: duty fell to 42% at ss_cold and moved between 40% and 62% at tt with small sizing changes.
+Cause: the buffer's low level never reached vctrl at 1.0 GHz, so the PMOS input stage had too little overdrive.
+Fix: the PMOS stage is driven directly from the CML pair.
+
+## Parked converter drew current
+Symptom: a converter with pd high and vbn live drew 80 uA.
+Fix: a PMOS supply header opened by pd.

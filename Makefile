@@ -32,3 +32,27 @@ pending:
 
 clean:
 	rm -rf build
+
+# records of the design review's runs, committed under runs/
+RECORD := $(PYTHON) -m ragpll.record
+
+runs: runs/r1_bias_headroom.txt runs/r2_pump_kick.txt runs/r3_operating_point.txt runs/r5_startup.txt runs/r7_window.txt
+
+runs/r1_bias_headroom.txt: all
+	$(RECORD) benches/biasdc.sp --corners ss_cold ss_hot --out $@ \
+	  --title "bias generator across vctrl: amplifier tail V_DS and replica error"
+
+runs/r2_pump_kick.txt: all
+	$(RECORD) benches/kick.sp --corners tt ss_cold ff_cold --post "$(PYTHON) benches/kick.py" --out $@ \
+	  --title "pump 2 held UP then DN for 20 ns: vbp, latch and converter swings, ring cycles per div_clk period"
+
+runs/r3_operating_point.txt: all
+	$(PYTHON) -m ragpll.opoint --out $@
+
+runs/r5_startup.txt: all
+	$(RECORD) benches/startup.sp --corners tt ss_hot ss_cold ff_hot ff_cold --out $@ \
+	  --title "power-down release with ref running and run low: bias_ns, f_start_mhz, vctrl drift"
+
+runs/r7_window.txt: all
+	$(RECORD) benches/vco.sp --corners tt --out $@ \
+	  --title "tuning window ends from pump-1 headroom, and the frequencies there"

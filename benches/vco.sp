@@ -94,7 +94,7 @@ if $found = 1
   set index = 1
   foreach figure f_low_mhz f_high_mhz ceiling_mhz
     alter vset dc = $values[$index]
-    tran 3p $stops[$index] 0 3p
+    tran 5p $stops[$index] 0 10p
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(p0)=v(n0) rise=1 td=25n

@@ -1,5 +1,6 @@
 """Run a bench deck at some corners and write its figures to a text record under runs/."""
 import argparse
+import os
 import subprocess
 from pathlib import Path
 
@@ -22,6 +23,7 @@ def main():
     parser.add_argument("--corners", nargs="+", required=True, choices=sorted(spice.CORNERS))
     parser.add_argument("--title", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--post", help="script run after each corner in its run folder, as signoff's post")
     args = parser.parse_args()
     deck = Path(args.deck)
     lines = [f"# {args.title}", f"# bench {deck.as_posix()}, commit {commit()}, schematic",
@@ -31,6 +33,13 @@ def main():
         out = spice.run(spice.deck_with_cells(deck.read_text(), corner), folder)
         lines.append(f"[{corner}]")
         lines += [f"{name} = {value:.6g}" for name, value in spice.figures(out).items()]
+        if args.post:
+            env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(spice.CORNERS[corner]["vdd"]),
+                       SIGNOFF_CORNER=corner)
+            post = subprocess.run(args.post.split(), cwd=spice.ROOT, env=env, capture_output=True, text=True)
+            if post.returncode != 0:
+                raise SystemExit(f"{args.post} failed at {corner}:\n{post.stdout}{post.stderr}")
+            lines += [f"{name} = {value:.6g}" for name, value in spice.figures(post.stdout).items()]
     Path(args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

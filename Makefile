@@ -3,7 +3,7 @@ PYTHON ?= python3
 COSIM := build/cosim/divider_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables test pytest signoff pending runs clean
+.PHONY: all tables test pytest signoff pending runs wake clean
 
 all: $(COSIM)
 
@@ -56,3 +56,7 @@ runs/r5_startup.txt: all
 runs/r7_window.txt: all
 	$(RECORD) benches/vco.sp --corners tt --out $@ \
 	  --title "tuning window ends from pump-1 headroom, and the frequencies there"
+
+# full transistor wake at typical, outside CI (about an hour of one core)
+wake: all
+	$(PYTHON) benches/wake.py --corner tt --out runs/wake_tt.txt

@@ -52,7 +52,7 @@ rdone xbias.xcore.det vdd 100k
 .option rshunt=1e12
 
 .control
-save v(vctrl) v(xbias.xcore.rep) v(xbias.xcore.asrc) v(vdd) i(vup_meter) i(vdn_meter) @n.xbias.xcore.xrtail.nsg13_lv_nmos[ids]
+save v(vctrl) v(xbias.xcore.rep) v(xbias.asrc) v(vdd) i(vup_meter) i(vdn_meter) @n.xbias.xcore.xrtail.nsg13_lv_nmos[ids]
 let span_down = vmid - 0.15
 let span_up = 1.1 - vmid
 let ends = vector(2)
@@ -72,7 +72,7 @@ foreach half 0 1
   let ratio_up = abs(i(vup_meter)) / quarter
   let ratio_dn = abs(i(vdn_meter)) / quarter
   let ratio_min = (ratio_up lt ratio_dn) * ratio_up + (ratio_up ge ratio_dn) * ratio_dn
-  let tail_vds = v(vdd) - v(xbias.xcore.asrc)
+  let tail_vds = v(vdd) - v(xbias.asrc)
   let replica_error = abs(v(xbias.xcore.rep) - v(vctrl))
 
   let edge = -1

@@ -28,11 +28,11 @@ def main():
     time, wave = measure.read_wrdata(folder / "kick.txt", ["ring", "div_clk", "vbp", "prescaler", "latch"])
     ring = measure.crossings(time, wave["ring"], 0.0)
     div_clk = measure.crossings(time, wave["div_clk"], vdd / 2)
-    div_clk = div_clk[div_clk > 20e-9]
+    div_clk = div_clk[div_clk > 180e-9]
     if div_clk.size < 3:
         raise SystemExit("div_clk stopped")
     counts = measure.counts_between(ring, div_clk)
-    for name, start, stop in (("up", 30e-9, 50e-9), ("dn", 50e-9, 70e-9)):
+    for name, start, stop in (("up", 200e-9, 220e-9), ("dn", 220e-9, 240e-9)):
         print(f"latch_swing_{name}_v = {swing(time, wave['latch'], start, stop):.4f}")
         print(f"prescaler_swing_{name}_v = {swing(time, wave['prescaler'], start, stop):.4f}")
         part = wave["div_clk"][(time >= start) & (time < stop)]

@@ -15,7 +15,7 @@ xtop vdd 0 pd ref clk_out div_clk mc fb run ragpll
 xdiv vdd 0 div_clk rst_n mc fb run divider_harness m=40
 cload clk_out 0 50f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(xtop.vbn) v(xtop.vctrl) v(xtop.p0) v(xtop.n0) v(run)
 tran 5p 420n 0 20p

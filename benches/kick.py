@@ -11,8 +11,8 @@ from ragpll import measure  # noqa: E402
 
 
 def swing(time, wave, start, stop):
-    """Smallest peak-to-peak of a differential wave over 2 ns slices of [start, stop]."""
-    edges = np.arange(start, stop, 2e-9)
+    """Smallest peak-to-peak of a differential wave over 10 ns slices of [start, stop]."""
+    edges = np.arange(start, stop + 1e-12, 10e-9)
     spans = []
     for a, b in zip(edges[:-1], edges[1:]):
         part = wave[(time >= a) & (time < b)]

@@ -19,24 +19,26 @@ FIRST_FB_LIMIT = 0.5e-9
 
 
 def start_point(header, netlist, folder, vdd, f_start):
-    """vctrl for f_start, from the top with its detector idle and vctrl forced through 1 kohm."""
-    points = np.linspace(0.45, 0.65, 5)
+    """vctrl for f_start, from the top with its detector idle and vctrl stepped through 1 ohm."""
+    points = np.linspace(0.42, 0.70, 6)
+    # each step waits out four time constants of the vbp replica against C2
+    step = 50e-9
+    pwl = " ".join(f"{k * step + 0.1e-9:.4e} {v:.4f} {(k + 1) * step:.4e} {v:.4f}" for k, v in enumerate(points))
     rst = "vrst rst_src 0 0"
     deck = wholeloop.preamble("open-loop tuning points", header, netlist)
     deck += wholeloop.top(40, rst, "vref ref_src 0 0")
-    deck += f"""vset vset 0 0.5
-rset vset xtop.vctrl 1k
+    deck += f"""vset vset 0 pwl(0 {points[0]:.4f} {pwl})
+rset vset xtop.vctrl 1
 .ic v(xtop.p0)={vdd} v(xtop.n0)=0.5
 .control
 save v(xtop.p0) v(xtop.n0)
+tran 5p {len(points) * step:.4e} 0 10p
 """
-    for k, v in enumerate(points):
-        deck += f"""alter vset dc = {v:.4f}
-tran 5p 40n 0 10p
-meas tran ta when v(xtop.p0)=v(xtop.n0) rise=4
-meas tran tb when v(xtop.p0)=v(xtop.n0) rise=10
-let f{k} = 6 / (tb - ta)
-echo "point{k} = {v:.4f} $&f{k}"
+    for k in range(len(points)):
+        deck += f"""meas tran ta{k} when v(xtop.p0)=v(xtop.n0) rise=1 from={k * step + 35e-9:.4e}
+meas tran tb{k} when v(xtop.p0)=v(xtop.n0) rise=4 from={k * step + 35e-9:.4e}
+let f{k} = 3 / (tb{k} - ta{k})
+echo "point{k} = {points[k]:.4f} $&f{k}"
 """
     deck += ".endc\n.end\n"
     out = spice.run(deck, folder / "start", "start")

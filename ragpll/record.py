@@ -2,6 +2,7 @@
 import argparse
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ragpll import spice
@@ -28,18 +29,23 @@ def main():
     deck = Path(args.deck)
     lines = [f"# {args.title}", f"# bench {deck.as_posix()}, commit {commit()}, schematic",
              "# written by ragpll/record.py (make runs)"]
-    for corner in args.corners:
+    def one(corner):
         folder = spice.ROOT / "build" / "runs" / f"{deck.stem}_{corner}"
         out = spice.run(spice.deck_with_cells(deck.read_text(), corner), folder)
-        lines.append(f"[{corner}]")
-        lines += [f"{name} = {value:.6g}" for name, value in spice.figures(out).items()]
+        found = [f"[{corner}]"] + [f"{name} = {value:.6g}" for name, value in spice.figures(out).items()]
         if args.post:
             env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(spice.CORNERS[corner]["vdd"]),
                        SIGNOFF_CORNER=corner)
             post = subprocess.run(args.post.split(), cwd=spice.ROOT, env=env, capture_output=True, text=True)
             if post.returncode != 0:
                 raise SystemExit(f"{args.post} failed at {corner}:\n{post.stdout}{post.stderr}")
-            lines += [f"{name} = {value:.6g}" for name, value in spice.figures(post.stdout).items()]
+            found += [f"{name} = {value:.6g}" for name, value in spice.figures(post.stdout).items()]
+        return found
+
+    # one ngspice process for each corner, each in its own folder
+    with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+        for found in pool.map(one, args.corners):
+            lines += found
     Path(args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

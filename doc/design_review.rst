@@ -24,7 +24,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - blocker
      - vbp feeds only the ring; the PFD, prescaler and converters take vbl from a separate replica that no pump touches; C2 smooths the kicks.
      - ``runs/r2_pump_kick.txt`` (kick bench: UP held 20 ns then DN held 20 ns at tt, ss_cold and ff_cold, with vbp, latch and converter swings and ring cycles per div_clk period).
-     - See the run record; open until it holds at all three corners.
+     - Open. The swings hold at all three corners (latch and prescaler differential swing at least 1.05 V, div_clk at least 1.13 V, vbp between 0.40 and 1.02 V), but from 180 ns on the ring cycles per div_clk period differ from four in 8 of 11 periods at tt, 5 of 7 at ss_cold and 12 of 17 at ff_cold, around the kicks.
    * - R3
      - At C_B = 40 fF the ring needs only 0.3 to 0.6 mW, while 1.5 mW implies C_B of 100 to 200 fF and C1 three times the area budget.
      - major
@@ -36,13 +36,13 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - The chain must count up to the ring's ceiling at each corner; the vco bench reaches the vctrl floor.
      - Row divider_chain (divchain bench, every corner); vco bench prints ceiling_mhz; model and flow slack not built yet.
-     - Open: divchain miscounts 3 periods at tt (see C1).
+     - Open: divchain loses counts at every corner (see C1), and vco_high is 1033 MHz at ss_hot.
    * - R5
      - At wake, ref toggles while fb is held low, so UP latches and pumps vctrl down before the divider counts.
      - major
      - The PFD has a run input from the divider and stays cleared until run rises.
      - Row bias_startup and ``runs/r5_startup.txt`` (startup bench: bias_ns, f_start_mhz, vctrl drift before run, every corner).
-     - Detector idle is shown (run low, no pumping). The drift is -11.5 mV at tt against 10 mV, from the pumps' slow mirrors after hand-off; open.
+     - Open. The detector stays idle with run low, but vctrl drifts by -10.4 mV at tt, -11.9 at ss_hot, -0.3 at ss_cold, -7.4 at ff_hot and -10.7 at ff_cold against 10 mV, and the ring starts at 291 MHz at ss_hot, below 300 MHz. bias_startup is met at every corner (141 ns at most).
    * - R6
      - With the PFD free at release and no fixed first-fb latency, the same circuit settled in 0.12 to 0.60 us depending on the start.
      - major
@@ -60,7 +60,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - No planted fault on a hold row; the start point from an open-loop run; minutes = 45 on hold and channel; CI time on 2 cores in the README.
      - The CI time recorded in the README.
-     - Closed for this stage; the 2-core time is still to be recorded.
+     - Open: one whole CI run took 26 minutes on 8 cores; it has not been timed on 2 cores yet.
    * - R9
      - The divider runs in Verilator and draws no current, so power_mw reads about 0.3 mW low.
      - minor

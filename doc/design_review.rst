@@ -60,7 +60,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - No planted fault on a hold row; the start point from an open-loop run; minutes = 45 on hold and channel; CI time on 2 cores in the README.
      - The CI time recorded in the README.
-     - Open: one whole CI run took 26 minutes on 8 cores; it has not been timed on 2 cores yet.
+     - Open: one whole CI run on a clean clone took 24 minutes on 8 cores (141 CPU minutes); it has not been timed on 2 cores yet.
    * - R9
      - The divider runs in Verilator and draws no current, so power_mw reads about 0.3 mW low.
      - minor

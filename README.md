@@ -48,7 +48,7 @@ Open items, with their reasons and best figures, are listed in `signoff/pending`
 
 `signoff` is a tool the project needs; it is installed on the machine and is not part of this repository. Its last line gives the verdict, and only SIGNOFF PASS is signed off. At present the verdict is SIGNOFF OPEN, which means that every failing item is on the pending list.
 
-`.ci/run` installs what the checks use (Debian packages and the Python packages of `requirements.txt`, in a venv under `build/`) and runs `make test`. On this machine it took 26 minutes on 8 cores; it has not yet been timed on 2 cores.
+`.ci/run` installs what the checks use (Debian packages and the Python packages of `requirements.txt`, in a venv under `build/`) and runs `make test`. On this machine one whole run on a clean clone took 24 minutes on 8 cores (141 CPU minutes of ngspice and Python); it has not yet been timed on 2 cores.
 
 ## Layout of the repository
 

@@ -48,7 +48,7 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run", timeout_steps=None):
+def run(deck, folder, name="run"):
     """Write deck into folder, run ngspice in batch mode and return its output.
 
     Raises SpiceError when ngspice fails or reports an error, so that a

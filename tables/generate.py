@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Device tables at tt: gm/ID, current density and fT of sg13_lv devices, and one symmetric-load stage's delay."""
+"""Device tables at tt: gm/ID, current density and fT of sg13_lv devices."""
 import sys
 from pathlib import Path
 
@@ -50,66 +50,6 @@ wrdata sweep.txt abs({inst}[ids]) {inst}[gm] {inst}[gds] {inst}[cgg]
         for r in rows:
             f.write("%.2f %.3f %.2f %.4g %.3g %.1f\n" % r)
     return out
-
-
-# One delay stage: NMOS pair, tail on vbn, symmetric loads (diode plus vbp device).
-# The unit stage is scaled by k; vbp = vctrl as in the ring, and the stage drives a
-# copy of itself plus an extra load capacitance.
-STAGE = """
-.subckt unit_stage vdd vss vbn vbp inp inn outp outn
-xt tail vbn vss vss sg13_lv_nmos w={wt}u l={lt}u ng={ngt}
-xa outn inp tail vss sg13_lv_nmos w={wn}u l=0.13u ng={ngn}
-xb outp inn tail vss sg13_lv_nmos w={wn}u l=0.13u ng={ngn}
-xla outn outn vdd vdd sg13_lv_pmos w={wp}u l=0.13u ng={ngp}
-xlb outn vbp vdd vdd sg13_lv_pmos w={wp}u l=0.13u ng={ngp}
-xlc outp outp vdd vdd sg13_lv_pmos w={wp}u l=0.13u ng={ngp}
-xld outp vbp vdd vdd sg13_lv_pmos w={wp}u l=0.13u ng={ngp}
-.ends
-"""
-
-
-def stage_table():
-    rows = []
-    for scale in (1, 2, 4):
-        for cload in (0, 50, 100, 200):
-            for vctrl in np.arange(0.40, 0.81, 0.05):
-                sizes = dict(wt=2.0 * scale, lt=0.5, ngt=scale, wn=2.0 * scale, ngn=scale, wp=1.0 * scale, ngp=scale)
-                # 4-stage ring of identical unit stages, vbn from a replica-free sweep of the tail gate
-                deck = f"""* symmetric-load stage delay
-{spice.header('tt')}
-{STAGE.format(**sizes)}
-vdd vdd 0 1.2
-vctl vbp 0 {vctrl:.3f}
-* tail gate set so that the half-circuit swing equals vdd - vctrl
-vbn vbn 0 0.6
-x1 vdd 0 vbn vbp p0 n0 p1 n1 unit_stage
-x2 vdd 0 vbn vbp p1 n1 p2 n2 unit_stage
-x3 vdd 0 vbn vbp p2 n2 p3 n3 unit_stage
-x4 vdd 0 vbn vbp p3 n3 n0 p0 unit_stage
-c1 p1 0 {cload}f
-c2 n1 0 {cload}f
-c3 p2 0 {cload}f
-c4 n2 0 {cload}f
-c5 p3 0 {cload}f
-c6 n3 0 {cload}f
-c7 p0 0 {cload}f
-c8 n0 0 {cload}f
-.ic v(p0)=1.2 v(n0)={vctrl:.3f}
-.control
-save v(p0) v(n0) i(vdd)
-tran 2p 30n 0 2p uic
-meas tran t1 when v(p0)=v(n0) cross=20
-meas tran t2 when v(p0)=v(n0) cross=40
-meas tran idd avg i(vdd) from=t1 to=t2
-let f_ghz = 10 / (t2 - t1) / 1e9
-echo "f_ghz = $&f_ghz"
-let itail_ua = -idd / 4 * 1e6
-echo "itail_ua = $&itail_ua"
-.endc
-.end
-"""
-                pass
-    return None
 
 
 def main():

@@ -74,3 +74,37 @@ Fix: the PMOS stage is driven directly from the CML pair.
 ## Parked converter drew current
 Symptom: a converter with pd high and vbn live drew 80 uA.
 Fix: a PMOS supply header opened by pd.
+
+## PFD reset overlap longer than planned (not fixed)
+Symptom: the reset overlap of the PFD is 0.71 ns at tt, against 0.2 to 0.3 ns in the plan.
+Cause: each gate of this CML family takes 100 to 250 ps at these loads, the reset path has three to four gates, and the outputs overshoot before they turn back. Doubling the detector's power bought only 50 to 70 ps.
+Fix: none yet. At 3% pump mismatch the overlap gives about 21 ps of static phase error, inside 30 ps. A CMOS reset path is the way out if the budget tightens.
+
+## Converter sticks at small swing (not fixed)
+Symptom: at ss_hot the converter output sticks when vdd - vctrl is 0.5 V, and is marginal at 0.55 V (36% duty at 500 MHz).
+Cause: the PMOS input stage has too little overdrive at that swing.
+Fix: none yet. It is a start-up hazard for div_clk at the slow corners.
+
+## Common-mode lock in the bare ring
+Symptom: the stage table printed 30 GHz and 7.6 GHz at vbn of 0.9 V or more with no extra load.
+Cause: started from 0 V, the ring settled with alternate stages both high and both low, and never oscillated.
+Fix: every ring node gets a differential initial condition in the benches and in the table generator. A start with every node at vdd, as after power-down, oscillates.
+
+## Operating point of the vco bench did not converge
+Symptom: at vctrl of 0.55 and 0.65 V, gmin and source stepping failed, and the transient fallback had not finished after 15 minutes.
+Fix: .nodeset on vbp and vbl as well as vbn.
+
+## Whole loop started with vctrl at vdd
+Symptom: the first whole-loop run gave no fb edge in 200 ns.
+Cause: with uic, C1 starts with no charge, so vctrl sat at vdd whatever its initial condition said.
+Fix: the whole-loop decks start from an operating point with vctrl held at its initial condition.
+
+## Whole loop started 5% low instead of 2.5%
+Symptom: the first reference period after release ran at 949 MHz instead of 975 MHz.
+Cause: the start-point search stepped vctrl every 30 ns, but the vbp replica settles against C2 with a time constant near 9 ns, and it measured 10 ns after each step. The bias generator and ring alone also ran faster than the loaded ring of the top level.
+Fix: the search runs on the loaded top with its detector idle and waits 35 ns after each step. The first period now runs at 975.3 MHz.
+
+## Divider chain loses counts during pump kicks (not fixed)
+Symptom: with UP held from hand-off, fb periods hold 60, 70 and 78 ring cycles instead of 39 at tt while the ring sweeps from 0.86 to 3 GHz, and the kick run finds div_clk periods of five to eleven ring cycles around 20 ns UP and DN pulses.
+Cause: pump 2 moves vbp, and so the ring, far faster than vbn and vbl follow, so the prescaler runs on the hand-off bias while the ring runs near its ceiling.
+Fix: none yet; the row divider_chain is pending.

@@ -84,4 +84,4 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - A bench from power-down release with UP held from hand-off to the vctrl floor, requiring the exact count of M in every fb period; a flow slack of at least 1.9 ns at 275 MHz; a transistor wake at typical.
      - Row divider_chain (divchain bench, every corner); ``make wake``; the flow's slack rule waits for the flow.
-     - Open: at tt the first three fb periods after release hold 60, 70 and 78 ring cycles instead of 39, while the ring sweeps from 0.86 to 3 GHz; later periods count exactly at 3 GHz.
+     - Open, and the case holds on transistors. In divchain at tt the first three fb periods after release hold 60, 70 and 78 ring cycles instead of 39 while the ring sweeps from 0.86 to 3 GHz. The wake at typical (``runs/wake_tt.txt``) does not lock: the period-averaged clk_out frequency swings between 3 MHz and 1.33 GHz, and from 1.4 us on vctrl rises to 0.83 V and the output stays near 3 MHz.

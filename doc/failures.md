@@ -108,3 +108,8 @@ Fix: the search runs on the loaded top with its detector idle and waits 35 ns af
 Symptom: with UP held from hand-off, fb periods hold 60, 70 and 78 ring cycles instead of 39 at tt while the ring sweeps from 0.86 to 3 GHz, and the kick run finds div_clk periods of five to eleven ring cycles around 20 ns UP and DN pulses.
 Cause: pump 2 moves vbp, and so the ring, far faster than vbn and vbl follow, so the prescaler runs on the hand-off bias while the ring runs near its ceiling.
 Fix: none yet; the row divider_chain is pending.
+
+## Transistor wake at typical does not lock (not fixed)
+Symptom: from power-down release at M = 40 with the reference running, the period-averaged clk_out frequency swings between 3 MHz and 1.33 GHz for 1.3 us, then vctrl rises to 0.83 V and the output stays near 3 MHz (make wake, tt).
+Cause: not settled yet. The divider chain loses counts during the kicks (see above), and the converter is known to stick below about 0.55 V of swing, which vctrl above 0.65 V gives.
+Fix: none yet.

@@ -37,10 +37,11 @@ All figures come from the schematic (transistors in ngspice with estimated wire 
 | VCO range at the window's ends | 286 MHz to 1.72 GHz | 810 MHz, 1.1 GHz | vco, tt |
 | Ring ceiling at vctrl = 0.1 V | 2.23 GHz | | vco, tt |
 | Supply current of the analog blocks in power-down | 2.5 uA | 20 uA with the divider | pd, ff_hot |
+| Transistor wake from power-down at M = 40 | does not lock; clk_out near 3 MHz from 1.4 us | lock within 2 us (model row) | runs/wake_tt.txt, tt |
 | I_D, C_B and kappa at 1.0 GHz | 160 uA, 41 fF, 1.97 | | runs/r3_operating_point.txt, tt |
 | omega_n / omega_ref and zeta at M = 40 | 1/10.8 and 1.42 | 1/12 and 1.0 within 10% (plan) | runs/r3_operating_point.txt, tt |
 
-Open items, with their reasons and best figures, are listed in `signoff/pending`; CI prints that list at the end. The main ones are the corners of the hold and vco rows, the divider chain losing counts while UP lifts the ring far above its hand-off frequency (row divider_chain), and the model, counter bench, flow and layout, which are not built yet. The design review's findings and their status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
+Open items, with their reasons and best figures, are listed in `signoff/pending`; CI prints that list at the end. The main ones are the transistor wake, which does not lock yet, the corners of the hold and vco rows, the divider chain losing counts while UP lifts the ring far above its hand-off frequency (row divider_chain), and the model, counter bench, flow and layout, which are not built yet. The design review's findings and their status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 
 ## Using it
 

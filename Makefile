@@ -57,6 +57,6 @@ runs/r7_window.txt: all
 	$(RECORD) benches/vco.sp --corners tt --out $@ \
 	  --title "tuning window ends from pump-1 headroom, and the frequencies there"
 
-# full transistor wake at typical, outside CI (about an hour of one core)
+# full transistor wake at typical, outside CI (about 25 minutes of one core)
 wake: all
 	$(PYTHON) benches/wake.py --corner tt --out runs/wake_tt.txt

@@ -45,7 +45,7 @@ Open items, with their reasons and best figures, are listed in `signoff/pending`
 
 ## Using it
 
-`make` builds what the benches need (the divider for ngspice's d_cosim, through `ngspice vlnggen`). `make test` runs the measurement tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`. `make signoff` runs the main configuration alone, `make runs` rewrites the review runs under `runs/`, `make wake` runs the full transistor wake at typical (about an hour of one core), and `make tables` regenerates the device and delay tables in `tables/`.
+`make` builds what the benches need (the divider for ngspice's d_cosim, through `ngspice vlnggen`). `make test` runs the measurement tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`. `make signoff` runs the main configuration alone, `make runs` rewrites the review runs under `runs/`, `make wake` runs the full transistor wake at typical (about 25 minutes of one core), and `make tables` regenerates the device and delay tables in `tables/`.
 
 `signoff` is a tool the project needs; it is installed on the machine and is not part of this repository. Its last line gives the verdict, and only SIGNOFF PASS is signed off. At present the verdict is SIGNOFF OPEN, which means that every failing item is on the pending list.
 

@@ -23,7 +23,7 @@ def swing(time, wave, start, stop):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, wave = measure.read_wrdata(folder / "kick.txt", ["ring", "div_clk", "vbp", "prescaler", "latch"])
     ring = measure.crossings(time, wave["ring"], 0.0)

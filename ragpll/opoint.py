@@ -10,7 +10,6 @@ from ragpll import record, spice
 M = 40
 F_REF = 25e6
 CAP_DENSITY = 1.5e-15     # F/um2, cap_cmim at cap_typ
-B_RATIO = 0.5
 
 
 def table(path):

@@ -5,11 +5,10 @@
 xpdbp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpdbn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* pump 1 into vctrl, a quarter of the delay-cell tail current
-* Each tail is a stack of ten unit-length segments (5 um in all, 98 um2 of gate) for
+* pump 1 into vctrl, x = 0.22 of the delay-cell tail current
+* Each tail is a stack of twelve unit-length segments (6 um in all, 118 um2 of gate) for
 * matching. A stack of 0.5 um segments tracks the unit tail far better than one long
-* device. It is set 5% above a quarter at tt because its ratio to the unit tail falls
-* by 7% at ff_hot and rises by 9% at ss_cold.
+* device. Its ratio to the unit tail falls by 7% at ff_hot and rises by 9% at ss_cold.
 xup1t1 u1t1 vbn u1t2 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 xup1t2 u1t2 vbn u1t3 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 xup1t3 u1t3 vbn u1t4 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
@@ -19,7 +18,9 @@ xup1t6 u1t6 vbn u1t7 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 xup1t7 u1t7 vbn u1t8 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 xup1t8 u1t8 vbn u1t9 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 xup1t9 u1t9 vbn u1t10 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t10 u1t10 vbn vss vss sg13_lv_nmos w=19.6u l=0.5u ng=4
+xup1t10 u1t10 vbn u1t11 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
+xup1t11 u1t11 vbn u1t12 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
+xup1t12 u1t12 vbn vss vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 * switches at 40% of the unit pair's density: the pumps then leave the window at the
 * top of the frequency range before the bias amplifier runs out of output range
 xup1 vctrl upp u1t1 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -34,7 +35,9 @@ xdn1t6 d1t6 vbn d1t7 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 xdn1t7 d1t7 vbn d1t8 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 xdn1t8 d1t8 vbn d1t9 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 xdn1t9 d1t9 vbn d1t10 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t10 d1t10 vbn vss vss sg13_lv_nmos w=19.6u l=0.5u ng=4
+xdn1t10 d1t10 vbn d1t11 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
+xdn1t11 d1t11 vbn d1t12 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
+xdn1t12 d1t12 vbn vss vss sg13_lv_nmos w=19.6u l=0.5u ng=4
 xdn1 mir1 dnp d1t1 vss sg13_lv_nmos w=0.8u l=0.13u
 xdn1b d1dummy dnn d1t1 vss sg13_lv_nmos w=0.8u l=0.13u
 
@@ -51,29 +54,29 @@ xu1db u1dummy u1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1da d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1db d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 
-* pump 2 into vbp, 4.2 times pump 1, two-segment tails and the same switch density
-xup2t1 u2t1 vbn u2t2 vss sg13_lv_nmos w=16.4u l=0.5u ng=4
-xup2t2 u2t2 vbn vss vss sg13_lv_nmos w=16.4u l=0.5u ng=4
-xup2 vbp upp u2t1 vss sg13_lv_nmos w=3.4u l=0.13u ng=2
-xup2b u2dummy upn u2t1 vss sg13_lv_nmos w=3.4u l=0.13u ng=2
+* pump 2 into vbp, y = 3.2 times pump 1, two-segment tails and the same switch density
+xup2t1 u2t1 vbn u2t2 vss sg13_lv_nmos w=11.2u l=0.5u ng=4
+xup2t2 u2t2 vbn vss vss sg13_lv_nmos w=11.2u l=0.5u ng=4
+xup2 vbp upp u2t1 vss sg13_lv_nmos w=2.35u l=0.13u ng=2
+xup2b u2dummy upn u2t1 vss sg13_lv_nmos w=2.35u l=0.13u ng=2
 
-xdn2t1 d2t1 vbn d2t2 vss sg13_lv_nmos w=16.4u l=0.5u ng=4
-xdn2t2 d2t2 vbn vss vss sg13_lv_nmos w=16.4u l=0.5u ng=4
-xdn2 mir2 dnp d2t1 vss sg13_lv_nmos w=3.4u l=0.13u ng=2
-xdn2b d2dummy dnn d2t1 vss sg13_lv_nmos w=3.4u l=0.13u ng=2
+xdn2t1 d2t1 vbn d2t2 vss sg13_lv_nmos w=11.2u l=0.5u ng=4
+xdn2t2 d2t2 vbn vss vss sg13_lv_nmos w=11.2u l=0.5u ng=4
+xdn2 mir2 dnp d2t1 vss sg13_lv_nmos w=2.35u l=0.13u ng=2
+xdn2b d2dummy dnn d2t1 vss sg13_lv_nmos w=2.35u l=0.13u ng=2
 
-xm2diode mir2 mir2 vdd vdd sg13_lv_pmos w=10.5u l=0.3u ng=4
-xm2ctrl mir2 mir2 vdd vdd sg13_lv_pmos w=10.5u l=0.3u ng=4
-xo2diode vbp mir2 vdd vdd sg13_lv_pmos w=10.5u l=0.3u ng=4
-xo2ctrl vbp mir2 vdd vdd sg13_lv_pmos w=10.5u l=0.3u ng=4
+xm2diode mir2 mir2 vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
+xm2ctrl mir2 mir2 vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
+xo2diode vbp mir2 vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
+xo2ctrl vbp mir2 vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
 
-xu2da u2dummy u2dummy vdd vdd sg13_lv_pmos w=10.5u l=0.3u ng=4
-xu2db u2dummy u2dummy vdd vdd sg13_lv_pmos w=10.5u l=0.3u ng=4
-xd2da d2dummy d2dummy vdd vdd sg13_lv_pmos w=10.5u l=0.3u ng=4
-xd2db d2dummy d2dummy vdd vdd sg13_lv_pmos w=10.5u l=0.3u ng=4
+xu2da u2dummy u2dummy vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
+xu2db u2dummy u2dummy vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
+xd2da d2dummy d2dummy vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
+xd2db d2dummy d2dummy vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
 
 * loop capacitor C1: 29.4 pF in four plates at the 70 um limit, bottom plates on vdd.
-* The 1/12 bandwidth target asks for 35 pF, more than the 20,000 um2 area budget.
+* C1 is held at the 20,000 um2 area budget, so x trims the bandwidth and y the damping.
 xc1a vctrl vdd cap_cmim w=70u l=70u
 xc1b vctrl vdd cap_cmim w=70u l=70u
 xc1c vctrl vdd cap_cmim w=70u l=70u

@@ -1,17 +1,22 @@
 # ragpll build, tests and sign-off
 PYTHON ?= python3
 COSIM := build/cosim/divider_cosim.so
+GDS := build/layout/vco_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables test pytest signoff pending runs wake clean
 
-all: $(COSIM)
+all: $(COSIM) $(GDS)
 
 # divider for ngspice d_cosim, built by ngspice's own Verilator script
 $(COSIM): rtl/divider.sv rtl/divider_cosim.v
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen ../../rtl/divider_cosim.v ../../rtl/divider.sv > vlnggen.log 2>&1
 	test -f $@ || (cat build/cosim/vlnggen.log; exit 1)
+
+# VCO core layout: kit PCells through KLayout, placed and wired by gdstk
+$(GDS): layout/vco_core.py layout/pcells.py
+	$(PYTHON) layout/vco_core.py --out $@
 
 tables:
 	$(PYTHON) tables/generate.py

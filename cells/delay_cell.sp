@@ -14,7 +14,4 @@ xctrln outn vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
 xdiodp outp outp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
 xctrlp outp vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
 
-* wire load estimate
-cwoutn outn vss 5f
-cwoutp outp vss 5f
 .ends delay_cell

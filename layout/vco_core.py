@@ -36,26 +36,31 @@ PAIR_GAP = 0.5
 LOAD_GAP = 0.5
 Y_TAIL = 1.3
 Y_PAIR = 4.2
-Y_ROW1 = 12.8
-Y_ROW2 = 16.36
 
 # bar under or over the fingers, 0.3 um high so that a contact fits
 BAR = 0.30
 PAD_W, PAD_H = 0.26, 0.36
 PAD_IN, PAD_OUT = 0.14, 0.40
 
-# ring bus: eight phase tracks and a shield between the two polarities
+# ring bus: eight phase tracks and a shield between the two polarities. The
+# tracks are spaced at four times their width, because neighbour coupling was
+# the largest part of the phase nets' wiring at minimum pitch.
 TRACKS = ["p0", "p1", "p2", "p3", "shield", "n3", "n2", "n1", "n0"]
-TRACK_Y0 = 7.2
-TRACK_PITCH = 0.6
-TRACK_W = 0.3
+TRACK_Y0 = 7.0
+TRACK_PITCH = 0.8
+TRACK_W = 0.2
 WIRE = 0.26
+BUS_TOP = TRACK_Y0 + TRACK_PITCH * (len(TRACKS) - 1) + TRACK_W
+
+# load rows around the middle vdd rail and its well ties
+Y_ROW1 = BUS_TOP + 0.5
+Y_ROW2 = Y_ROW1 + 3.56
+VDD_RAIL = (Y_ROW1 + 2.72, Y_ROW1 + 3.34)
+NTAP = (Y_ROW1 + 2.83, Y_ROW1 + 3.23)
+NWELL_Y = (Y_ROW1 - 0.5, Y_ROW2 + 3.74)
 
 VSS_RAIL = (0.0, 0.6)
 PTAP = (0.1, 0.5)
-VDD_RAIL = (15.52, 16.14)
-NTAP = (15.63, 16.03)
-NWELL_Y = (12.3, 20.1)
 ROW1_PSD = (Y_ROW1 - 0.3, Y_ROW1 + PMOS_H + 0.3)
 ROW2_PSD = (Y_ROW2 - 0.3, Y_ROW2 + PMOS_H + 0.3)
 DUMMY_MARGIN = 4.4
@@ -203,8 +208,8 @@ def stage_cell(devices):
         half.via(1, in_x, in_y)
 
         # input and output verticals through the ring bus
-        bus_top = TRACK_Y0 + TRACK_PITCH * (len(TRACKS) - 1) + TRACK_W
-        half.rect(METAL[2], in_x - WIRE / 2, in_y - 0.145, in_x + WIRE / 2, bus_top)
+        half.rect(METAL[2], in_x - WIRE / 2, in_y - 0.145, in_x + WIRE / 2,
+                  BUS_TOP - TRACK_W / 2 + 0.145)
         out_top = Y_ROW2 + PMOS_H + END_CAP + BAR + 0.46
         half.rect(METAL[2], out_x - WIRE / 2, sum(drain_strap) / 2 - 0.145,
                   out_x + WIRE / 2, out_top)

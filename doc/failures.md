@@ -113,3 +113,18 @@ Fix: none yet; the row divider_chain is pending.
 Symptom: from power-down release at M = 40 with the reference running, the period-averaged clk_out frequency swings between 3 MHz and 1.33 GHz for 1.3 us, then vctrl rises to 0.83 V and the output stays near 3 MHz (make wake, tt).
 Cause: not settled yet. The divider chain loses counts during the kicks (see above), and the converter is known to stick below about 0.55 V of swing, which vctrl above 0.65 V gives.
 Fix: none yet.
+
+## Ring bus coupling at minimum pitch
+Symptom: the first drawn core (commit 536e010) had 13 to 16.5 fF of wiring on each phase net in Magic's extraction, about twice the 8 fF that the schematic had estimated.
+Cause: the eight phase tracks ran the whole row at 0.3 um width and 0.3 um space, and each track's largest coupling (4.4 fF) was to its neighbour.
+Fix: 0.2 um tracks on a 0.8 um pitch, which gives 11 to 12 fF on each phase net (commit e3a47e4). The extracted core's f_high_mhz at tt went from 1675 to 1729 MHz in the vco bench with its window test set to the retuned pump ratio of 0.22.
+
+## Via2 endcap at the top of the bus
+Symptom: DRC V2.c1 at the top track after the tracks were narrowed to 0.2 um.
+Cause: the input verticals ended at the top of the bus, so the Via2 onto the top track kept only 5 nm of Metal2 beyond it.
+Fix: the verticals end 0.05 um past the top track's via.
+
+## vco bench finds no window after the pump retune (not fixed)
+Symptom: at commit 63d4d56 the vco bench prints no figure at any corner, on the schematic and on the extracted core alike ("meas dc low_end ... out of interval").
+Cause: the window test asks each pump-1 current for 90% of a quarter of the replica tail current, but pump 1 now gives x = 0.22 of it, which is 88% of a quarter, so the test never passes.
+Fix: not made yet. The window test must follow x. With the test at 0.22 the extracted core gives the figures listed under vco_core:spec:vco_high in the pending list.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """VCO core layout: four delay_cell stages in a row, with dummies at both ends."""
 import argparse
+import math
 import os
 import pathlib
 import subprocess
@@ -39,7 +40,7 @@ Y_PAIR = 4.2
 
 # bar under or over the fingers, 0.3 um high so that a contact fits
 BAR = 0.30
-PAD_W, PAD_H = 0.26, 0.36
+PAD_H = 0.36
 PAD_IN, PAD_OUT = 0.14, 0.40
 
 # ring bus: eight phase tracks and a shield between the two polarities. The
@@ -113,8 +114,17 @@ def pcells(path):
                    check=True, env=env)
     library = gdstk.read_gds(str(path))
     cells = {cell.name: cell for cell in library.cells}
-    for cell in cells.values():
-        cell.remove(*cell.labels)
+
+    # The wiring below assumes the PCells' active areas, so a kit that draws
+    # them differently must stop the build rather than give a broken layout.
+    for name, size in (("tail", (TAIL_W, NMOS_H)), ("pair", (PAIR_W, NMOS_H)), ("load", (LOAD_W, PMOS_H))):
+        active = [polygon.bounding_box() for polygon in cells[name].polygons
+                  if (polygon.layer, polygon.datatype) == ACTIV]
+        (x0, y0), (x1, y1) = max(active, key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+        if abs(x0) > 1e-6 or abs(y0) > 1e-6 or abs(x1 - size[0]) > 1e-6 or abs(y1 - size[1]) > 1e-6:
+            raise SystemExit(f"PCell {name}: active area {x1 - x0:.3f} x {y1 - y0:.3f} um, "
+                             f"expected {size[0]} x {size[1]}")
+        cells[name].remove(*cells[name].labels)
     return cells
 
 
@@ -123,7 +133,7 @@ def place(cell, device, x, y, mirror=False):
     a mirrored device keeps its active area to the right of x."""
     if mirror:
         width = {"tail": TAIL_W, "pair": PAIR_W, "load": LOAD_W}[device.name]
-        cell.add(gdstk.Reference(device, (x + width, y), rotation=3.141592653589793, x_reflection=True))
+        cell.add(gdstk.Reference(device, (x + width, y), rotation=math.pi, x_reflection=True))
     else:
         cell.add(gdstk.Reference(device, (x, y)))
 
@@ -207,7 +217,8 @@ def stage_cell(devices):
         in_x, in_y = gate_bar(half, pair_x, PAIR_PITCH, PAIR_L, Y_PAIR - END_CAP - BAR, pad=True)
         half.via(1, in_x, in_y)
 
-        # input and output verticals through the ring bus
+        # Every vertical spans the whole bus, so that each phase net carries
+        # the same wire whichever track it lands on.
         half.rect(METAL[2], in_x - WIRE / 2, in_y - 0.145, in_x + WIRE / 2,
                   BUS_TOP - TRACK_W / 2 + 0.145)
         out_top = Y_ROW2 + PMOS_H + END_CAP + BAR + 0.46
@@ -249,13 +260,12 @@ def stage_cell(devices):
                   load_stripes[3] + STRIPE / 2, top_strap[1])
         half.via(1, out_x, sum(top_strap) / 2)
 
-    return cell, {"in": abs(in_x), "out": abs(out_x), "vbn": abs(tail_x - (PAD_IN + PAD_OUT) / 2),
-                  "vbp": abs(load_x - (PAD_IN + PAD_OUT) / 2)}
+    return cell, {"in": abs(in_x), "out": abs(out_x)}
 
 
 def dummy_cell(devices):
-    """Dummies beside stage 0, where the next stage's right half would be;
-    every terminal sits on its rail, so LVS drops them."""
+    """Dummies left of stage 0, where a stage before it would have its right
+    half; every terminal sits on its rail, so LVS drops them."""
     cell = gdstk.Cell("dummy_column")
     base = -STAGE_PITCH
     load_x = base + LOAD_GAP / 2
@@ -342,7 +352,7 @@ def build(out):
     for k in range(4):
         top.add(gdstk.Reference(stage, (k * STAGE_PITCH, 0)))
     top.add(gdstk.Reference(dummy, (0, 0)))
-    top.add(gdstk.Reference(dummy, (span, 0), rotation=3.141592653589793, x_reflection=True))
+    top.add(gdstk.Reference(dummy, (span, 0), rotation=math.pi, x_reflection=True))
 
     # substrate ties and vss rail
     rect(top, METAL[1], left, VSS_RAIL[0], right, VSS_RAIL[1])

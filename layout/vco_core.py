@@ -43,10 +43,12 @@ BAR = 0.30
 PAD_H = 0.36
 PAD_IN, PAD_OUT = 0.14, 0.40
 
-# ring bus: eight phase tracks and a shield between the two polarities. The
-# tracks are spaced at four times their width, because neighbour coupling was
-# the largest part of the phase nets' wiring at minimum pitch.
-TRACKS = ["p0", "p1", "p2", "p3", "shield", "n3", "n2", "n1", "n0"]
+# ring bus: eight phase tracks, mirrored so that each polarity of a phase sees
+# the same neighbours. The tracks are spaced at four times their width, because
+# neighbour coupling was the largest part of the phase nets' wiring at minimum
+# pitch. An empty slot keeps p3 and n3, which swing in opposite directions,
+# apart; a grounded shield there cost them 2 fF more than the other phases.
+TRACKS = ["p0", "p1", "p2", "p3", None, "n3", "n2", "n1", "n0"]
 TRACK_Y0 = 7.0
 TRACK_PITCH = 0.8
 TRACK_W = 0.2
@@ -317,15 +319,7 @@ def dummy_cell(devices):
         rect(cell, METAL[1], x - STRIPE / 2, VDD_RAIL[1] - 0.1, x + STRIPE / 2, top)
         if 0 < k < 4:
             contact(cell, x, bar_y + BAR / 2)
-
-    # the bus shield is tied to vdd here
-    shield_y = TRACK_Y0 + TRACK_PITCH * TRACKS.index("shield") + TRACK_W / 2
-    shield_x = load_x + LOAD_W / 2
-    rail_y = sum(VDD_RAIL) / 2
-    via(cell, 2, shield_x, shield_y)
-    rect(cell, METAL[2], shield_x - WIRE / 2, shield_y - 0.145, shield_x + WIRE / 2, rail_y + 0.145)
-    via(cell, 1, shield_x, rail_y)
-    return cell, shield_x
+    return cell
 
 
 def ring_nets(stage):
@@ -343,7 +337,7 @@ def build(out):
     out.parent.mkdir(parents=True, exist_ok=True)
     devices = pcells(out.with_name("vco_pcells.gds"))
     stage, tap = stage_cell(devices)
-    dummy, shield_x = dummy_cell(devices)
+    dummy = dummy_cell(devices)
 
     top = gdstk.Cell("vco_core")
     span = 3 * STAGE_PITCH
@@ -384,9 +378,7 @@ def build(out):
     bus_left = -tap["in"] - 0.35
     for index, net in enumerate(TRACKS):
         y0 = TRACK_Y0 + index * TRACK_PITCH
-        if net == "shield":
-            rect(top, METAL[3], shield_x - 0.15, y0, span - shield_x + 0.15, y0 + TRACK_W)
-        else:
+        if net:
             rect(top, METAL[3], bus_left, y0, span - bus_left, y0 + TRACK_W)
     for k in range(4):
         nets = ring_nets(k)
@@ -402,7 +394,7 @@ def build(out):
     label(top, 2, "vbn", left, vbn_y - 0.15, left + 1.0, vbn_y + 0.15)
     label(top, 3, "vbp", left, vbp_y - 0.15, left + 1.0, vbp_y + 0.15)
     for index, net in enumerate(TRACKS):
-        if net != "shield":
+        if net:
             y0 = TRACK_Y0 + index * TRACK_PITCH
             label(top, 3, net, bus_left, y0, bus_left + 0.5, y0 + TRACK_W)
 

@@ -55,17 +55,20 @@ TRACK_W = 0.2
 WIRE = 0.26
 BUS_TOP = TRACK_Y0 + TRACK_PITCH * (len(TRACKS) - 1) + TRACK_W
 
-# load rows around the middle vdd rail and its well ties
-Y_ROW1 = BUS_TOP + 0.5
-Y_ROW2 = Y_ROW1 + 3.56
-VDD_RAIL = (Y_ROW1 + 2.72, Y_ROW1 + 3.34)
-NTAP = (Y_ROW1 + 2.83, Y_ROW1 + 3.23)
-NWELL_Y = (Y_ROW1 - 0.5, Y_ROW2 + 3.74)
+# Load rows face each other across one drain strap, with the vdd rails and
+# well ties outside them, so that the output wire stops at the lower row.
+Y_ROW1 = BUS_TOP + 0.9
+Y_ROW2 = Y_ROW1 + 3.34
+LOAD_STRAP = (Y_ROW1 + 2.71, Y_ROW1 + 2.95)
+LOWER_NTAP = (Y_ROW1 - 0.73, Y_ROW1 - 0.33)
+LOWER_RAIL = (Y_ROW1 - 0.84, Y_ROW1 - 0.22)
+UPPER_NTAP = (Y_ROW2 + 3.10, Y_ROW2 + 3.50)
+UPPER_RAIL = (Y_ROW2 + 3.20, Y_ROW2 + 3.60)
+NWELL_Y = (Y_ROW1 - 1.0, Y_ROW2 + 3.8)
+LOAD_PSD = (Y_ROW1 - 0.3, Y_ROW2 + PMOS_H + 0.3)
 
 VSS_RAIL = (0.0, 0.6)
 PTAP = (0.1, 0.5)
-ROW1_PSD = (Y_ROW1 - 0.3, Y_ROW1 + PMOS_H + 0.3)
-ROW2_PSD = (Y_ROW2 - 0.3, Y_ROW2 + PMOS_H + 0.3)
 DUMMY_MARGIN = 4.4
 TAP_PITCH = 0.6
 
@@ -223,44 +226,41 @@ def stage_cell(devices):
         # the same wire whichever track it lands on.
         half.rect(METAL[2], in_x - WIRE / 2, in_y - 0.145, in_x + WIRE / 2,
                   BUS_TOP - TRACK_W / 2 + 0.145)
-        out_top = Y_ROW2 + PMOS_H + END_CAP + BAR + 0.46
+        out_top = sum(LOAD_STRAP) / 2 + 0.145
         half.rect(METAL[2], out_x - WIRE / 2, sum(drain_strap) / 2 - 0.145,
                   out_x + WIRE / 2, out_top)
 
-        # diode loads: drains and gate on one strap under the device
+        # diode loads: sources down to the lower rail, drains and gate on the
+        # strap above
         place(cell, devices["load"], load_x if not mirror else LOAD_GAP / 2, Y_ROW1, mirror)
-        bar_y = Y_ROW1 - END_CAP - BAR
+        bar_y = Y_ROW1 + PMOS_H + END_CAP
         gate_bar(half, load_x, LOAD_PITCH, LOAD_L, bar_y, pad=False)
         spans = fingers(load_x, LOAD_PITCH, LOAD_L)
         for x0, x1 in spans:
             half.contact((x0 + x1) / 2, bar_y + BAR / 2)
-        half.rect(METAL[1], spans[0][0] + LOAD_L / 2 - 0.13, bar_y + 0.03,
-                  spans[-1][1] - LOAD_L / 2 + 0.13, bar_y + 0.27)
-        for k in (1, 3):
-            half.rect(METAL[1], load_stripes[k] - STRIPE / 2, bar_y + 0.15,
-                      load_stripes[k] + STRIPE / 2, Y_ROW1)
+        half.rect(METAL[1], spans[0][0] + LOAD_L / 2 - 0.13, LOAD_STRAP[0],
+                  spans[-1][1] - LOAD_L / 2 + 0.13, LOAD_STRAP[1])
         for k in (0, 2, 4):
+            half.rect(METAL[1], load_stripes[k] - STRIPE / 2, LOWER_RAIL[1] - 0.1,
+                      load_stripes[k] + STRIPE / 2, Y_ROW1)
+        for k in (1, 3):
             half.rect(METAL[1], load_stripes[k] - STRIPE / 2, Y_ROW1 + PMOS_H,
-                      load_stripes[k] + STRIPE / 2, VDD_RAIL[0] + 0.1)
-        half.via(1, out_x, bar_y + BAR / 2)
+                      load_stripes[k] + STRIPE / 2, sum(LOAD_STRAP) / 2)
+        half.via(1, out_x, sum(LOAD_STRAP) / 2)
 
-        # vbp loads: sources down to the middle rail, drains up over the gate bar
+        # vbp loads: drains down to the same strap, sources up over the gate bar
         place(cell, devices["load"], load_x if not mirror else LOAD_GAP / 2, Y_ROW2, mirror)
         bar_y = Y_ROW2 + PMOS_H + END_CAP
         xc, yc = gate_bar(half, load_x, LOAD_PITCH, LOAD_L, bar_y, pad=True)
         half.via(1, xc, yc)
         half.via(2, xc, yc)
         half.rect(METAL[2], xc - 0.15, yc - 0.25, xc + 0.15, yc + 0.25)
-        for k in (0, 2, 4):
-            half.rect(METAL[1], load_stripes[k] - STRIPE / 2, VDD_RAIL[1] - 0.1,
-                      load_stripes[k] + STRIPE / 2, Y_ROW2)
-        top_strap = (bar_y + BAR + 0.16, bar_y + BAR + 0.46)
         for k in (1, 3):
+            half.rect(METAL[1], load_stripes[k] - STRIPE / 2, sum(LOAD_STRAP) / 2,
+                      load_stripes[k] + STRIPE / 2, Y_ROW2)
+        for k in (0, 2, 4):
             half.rect(METAL[1], load_stripes[k] - STRIPE / 2, Y_ROW2 + PMOS_H,
-                      load_stripes[k] + STRIPE / 2, top_strap[0] + 0.15)
-        half.rect(METAL[1], load_stripes[1] - STRIPE / 2, top_strap[0],
-                  load_stripes[3] + STRIPE / 2, top_strap[1])
-        half.via(1, out_x, sum(top_strap) / 2)
+                      load_stripes[k] + STRIPE / 2, UPPER_RAIL[0] + 0.1)
 
     return cell, {"in": abs(in_x), "out": abs(out_x)}
 
@@ -299,24 +299,24 @@ def dummy_cell(devices):
 
     # load dummies on vdd
     load_stripes = stripes(load_x, LOAD_PITCH)
+    # Their stripes also join the two vdd rails in Metal1, which the well
+    # ties alone would only do through the well.
     place(cell, devices["load"], load_x, Y_ROW1)
-    bar_y = Y_ROW1 - END_CAP - BAR
+    bar_y = Y_ROW1 + PMOS_H + END_CAP
     gate_bar(Half(cell, False), load_x, LOAD_PITCH, LOAD_L, bar_y, pad=False)
     spans = fingers(load_x, LOAD_PITCH, LOAD_L)
     for x0, x1 in spans:
         contact(cell, (x0 + x1) / 2, bar_y + BAR / 2)
-    rect(cell, METAL[1], spans[0][0] + LOAD_L / 2 - 0.13, bar_y + 0.03,
-         spans[-1][1] - LOAD_L / 2 + 0.13, bar_y + 0.27)
-    for k, x in enumerate(load_stripes):
-        bottom = Y_ROW1 if k in (0, 4) else bar_y + 0.15
-        rect(cell, METAL[1], x - STRIPE / 2, bottom, x + STRIPE / 2, VDD_RAIL[0] + 0.1)
+    rect(cell, METAL[1], load_stripes[0] - STRIPE / 2, LOAD_STRAP[0],
+         load_stripes[-1] + STRIPE / 2, LOAD_STRAP[1])
+    for x in load_stripes:
+        rect(cell, METAL[1], x - STRIPE / 2, LOWER_RAIL[1] - 0.1, x + STRIPE / 2, LOAD_STRAP[1])
 
     place(cell, devices["load"], load_x, Y_ROW2)
     bar_y = Y_ROW2 + PMOS_H + END_CAP
     gate_bar(Half(cell, False), load_x, LOAD_PITCH, LOAD_L, bar_y, pad=False)
     for k, x in enumerate(load_stripes):
-        top = Y_ROW2 + PMOS_H if k in (0, 4) else bar_y + BAR + 0.08
-        rect(cell, METAL[1], x - STRIPE / 2, VDD_RAIL[1] - 0.1, x + STRIPE / 2, top)
+        rect(cell, METAL[1], x - STRIPE / 2, LOAD_STRAP[0], x + STRIPE / 2, UPPER_RAIL[0] + 0.1)
         if 0 < k < 4:
             contact(cell, x, bar_y + BAR / 2)
     return cell
@@ -357,16 +357,16 @@ def build(out):
     for k in range(count):
         contact(top, start + k * TAP_PITCH, sum(PTAP) / 2)
 
-    # n-well, p+ implant over both load rows, well ties and the middle vdd rail
+    # n-well, p+ implant over both load rows, well ties and vdd rails
     rect(top, NWELL, left, NWELL_Y[0], right, NWELL_Y[1])
-    rect(top, PSD, left + 0.1, ROW1_PSD[0], right - 0.1, ROW1_PSD[1])
-    rect(top, PSD, left + 0.1, ROW2_PSD[0], right - 0.1, ROW2_PSD[1])
-    rect(top, ACTIV, left + 0.3, NTAP[0], right - 0.3, NTAP[1])
-    rect(top, METAL[1], left, VDD_RAIL[0], right, VDD_RAIL[1])
+    rect(top, PSD, left + 0.1, LOAD_PSD[0], right - 0.1, LOAD_PSD[1])
     count = int((right - left - 1.0) / TAP_PITCH) + 1
     start = (left + right) / 2 - (count - 1) * TAP_PITCH / 2
-    for k in range(count):
-        contact(top, start + k * TAP_PITCH, sum(NTAP) / 2)
+    for ntap, rail in ((LOWER_NTAP, LOWER_RAIL), (UPPER_NTAP, UPPER_RAIL)):
+        rect(top, ACTIV, left + 0.3, ntap[0], right - 0.3, ntap[1])
+        rect(top, METAL[1], left, rail[0], right, rail[1])
+        for k in range(count):
+            contact(top, start + k * TAP_PITCH, sum(ntap) / 2)
 
     # bias rails
     vbn_y = Y_TAIL - END_CAP - BAR / 2
@@ -390,7 +390,7 @@ def build(out):
 
     # ports
     label(top, 1, "vss", left, VSS_RAIL[0], left + 1.0, VSS_RAIL[1])
-    label(top, 1, "vdd", left, VDD_RAIL[0], left + 1.0, VDD_RAIL[1])
+    label(top, 1, "vdd", left, LOWER_RAIL[0], left + 1.0, LOWER_RAIL[1])
     label(top, 2, "vbn", left, vbn_y - 0.15, left + 1.0, vbn_y + 0.15)
     label(top, 3, "vbp", left, vbp_y - 0.15, left + 1.0, vbp_y + 0.15)
     for index, net in enumerate(TRACKS):

@@ -128,3 +128,8 @@ Fix: the verticals end 0.05 um past the top track's via.
 Symptom: at commit 63d4d56 the vco bench prints no figure at any corner, on the schematic and on the extracted core alike ("meas dc low_end ... out of interval").
 Cause: the window test asks each pump-1 current for 90% of a quarter of the replica tail current, but pump 1 now gives x = 0.22 of it, which is 88% of a quarter, so the test never passes.
 Fix: not made yet. The window test must follow x. With the test at 0.22 the extracted core gives the figures listed under vco_core:spec:vco_high in the pending list.
+
+## Extracted core loses a fifth of its speed to wiring at ss_hot (not fixed)
+Symptom: at ss_hot and the window's low end (vctrl = 0.380 V) the extracted core of commit e3a47e4 ran at 1019 MHz, the same devices with the extracted wiring capacitors removed at 1295 MHz, and the schematic with no wire loads at 1226 MHz (vco bench with its window test at the retuned pump ratio of 0.22).
+Cause: each phase node carries about 40 fF of device capacitance, so each femtofarad of wiring costs about 2% of frequency. The largest parts of the 10 to 12 fF of wiring are the coupling to vdd around the loads, the ring bus, and the coupling between each switching pair's gate and drain wiring.
+Fix: the shield between p3 and n3 was dropped and the two load rows now share one drain strap, which gave 1035 MHz at ss_hot and 1755 MHz at tt (commit 90cff79). The row still needs a higher window top at ss_hot.

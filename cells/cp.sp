@@ -6,40 +6,35 @@ xpdbp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpdbn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * pump 1 into vctrl, x = 0.22 of the delay-cell tail current
-* Each tail is a stack of twelve unit-length segments (6 um in all, 118 um2 of gate) for
-* matching. A stack of 0.5 um segments tracks the unit tail far better than one long
-* device. Its ratio to the unit tail falls by 7% at ff_hot and rises by 9% at ss_cold.
-xup1t1 u1t1 vbn u1t2 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t2 u1t2 vbn u1t3 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t3 u1t3 vbn u1t4 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t4 u1t4 vbn u1t5 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t5 u1t5 vbn u1t6 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t6 u1t6 vbn u1t7 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t7 u1t7 vbn u1t8 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t8 u1t8 vbn u1t9 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t9 u1t9 vbn u1t10 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t10 u1t10 vbn u1t11 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t11 u1t11 vbn u1t12 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xup1t12 u1t12 vbn vss vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-* switches at 40% of the unit pair's density: the pumps then leave the window at the
-* top of the frequency range before the bias amplifier runs out of output range
-xup1 vctrl upp u1t1 vss sg13_lv_nmos w=0.8u l=0.13u
-xup1b u1dummy upn u1t1 vss sg13_lv_nmos w=0.8u l=0.13u
+* Each tail is a stack of eight unit-length segments (4 um in all, 56 um2 of gate).
+* A stack of 0.5 um segments tracks the unit tail far better than one long device,
+* and a short stack tracks better across corners. Twelve segments (118 um2) gave
+* 1.08 x at ss_cold and 0.96 x at ff_hot at mid-window, so the window either ran into
+* a stalling ring at ss_cold or stopped above 810 MHz at ff_hot. Eight give 1.09 x
+* and 1.01 x, with the low ends near 16 uA and 88 uA of replica current.
+xup1t1 u1t1 vbn u1t2 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xup1t2 u1t2 vbn u1t3 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xup1t3 u1t3 vbn u1t4 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xup1t4 u1t4 vbn u1t5 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xup1t5 u1t5 vbn u1t6 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xup1t6 u1t6 vbn u1t7 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xup1t7 u1t7 vbn u1t8 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xup1t8 u1t8 vbn vss vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+* switches at 42% of the unit pair's density: the pumps then leave the window at the
+* top of the frequency range just before the bias amplifier runs out of output range
+xup1 vctrl upp u1t1 vss sg13_lv_nmos w=0.85u l=0.13u
+xup1b u1dummy upn u1t1 vss sg13_lv_nmos w=0.85u l=0.13u
 
-xdn1t1 d1t1 vbn d1t2 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t2 d1t2 vbn d1t3 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t3 d1t3 vbn d1t4 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t4 d1t4 vbn d1t5 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t5 d1t5 vbn d1t6 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t6 d1t6 vbn d1t7 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t7 d1t7 vbn d1t8 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t8 d1t8 vbn d1t9 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t9 d1t9 vbn d1t10 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t10 d1t10 vbn d1t11 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t11 d1t11 vbn d1t12 vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1t12 d1t12 vbn vss vss sg13_lv_nmos w=19.6u l=0.5u ng=4
-xdn1 mir1 dnp d1t1 vss sg13_lv_nmos w=0.8u l=0.13u
-xdn1b d1dummy dnn d1t1 vss sg13_lv_nmos w=0.8u l=0.13u
+xdn1t1 d1t1 vbn d1t2 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xdn1t2 d1t2 vbn d1t3 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xdn1t3 d1t3 vbn d1t4 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xdn1t4 d1t4 vbn d1t5 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xdn1t5 d1t5 vbn d1t6 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xdn1t6 d1t6 vbn d1t7 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xdn1t7 d1t7 vbn d1t8 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xdn1t8 d1t8 vbn vss vss sg13_lv_nmos w=14.1u l=0.5u ng=4
+xdn1 mir1 dnp d1t1 vss sg13_lv_nmos w=0.85u l=0.13u
+xdn1b d1dummy dnn d1t1 vss sg13_lv_nmos w=0.85u l=0.13u
 
 * mirror of symmetric-load elements, 100 um2 a side for matching; L = 2 um keeps
 * the mirror node near 2 pF, so that DN settles within about 25 ns

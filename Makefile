@@ -54,7 +54,7 @@ runs/r5_startup.txt: all
 	  --title "power-down release with ref running and run low: bias_ns, f_start_mhz, vctrl drift"
 
 runs/r7_window.txt: all
-	$(RECORD) benches/vco.sp --corners tt --out $@ \
+	$(RECORD) benches/vco.sp --corners tt ss_cold ff_hot --out $@ \
 	  --title "tuning window ends from pump-1 headroom, and the frequencies there"
 
 # full transistor wake at typical, outside CI (about 25 minutes of one core)

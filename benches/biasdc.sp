@@ -1,6 +1,7 @@
 * biasdc: bias_gen headroom and replica error across the tuning window
 .param vmid={0.45*vdd}
 .csparam vmid={0.45*vdd}
+.csparam pump_ratio=0.22
 
 vsupply vdd 0 {vdd}
 vpd pd_src 0 0
@@ -67,10 +68,10 @@ foreach half 0 1
     dc vup -0.05 $&span_up 0.005
   end
 
-  * window: both pump-1 currents at least 90% of a quarter of the replica tail current
-  let quarter = 0.25 * abs(@n.xbias.xcore.xrtail.nsg13_lv_nmos[ids])
-  let ratio_up = abs(i(vup_meter)) / quarter
-  let ratio_dn = abs(i(vdn_meter)) / quarter
+  * window: both pump-1 currents at least 90% of x times the replica tail current
+  let nominal = pump_ratio * abs(@n.xbias.xcore.xrtail.nsg13_lv_nmos[ids])
+  let ratio_up = abs(i(vup_meter)) / nominal
+  let ratio_dn = abs(i(vdn_meter)) / nominal
   let ratio_min = (ratio_up lt ratio_dn) * ratio_up + (ratio_up ge ratio_dn) * ratio_dn
   let tail_vds = v(vdd) - v(xbias.asrc)
   let replica_error = abs(v(xbias.xcore.rep) - v(vctrl))

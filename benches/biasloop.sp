@@ -1,6 +1,7 @@
 * biasloop: phase margin of the bias amplifier loop at both ends of the tuning window
 .param vmid={0.45*vdd}
 .csparam vmid={0.45*vdd}
+.csparam pump_ratio=0.22
 
 vsupply vdd 0 {vdd}
 vpd pd_src 0 0
@@ -9,7 +10,7 @@ rpd pd_src pd 1k
 * vctrl = vmid - down + up, so that both half-sweeps start from the middle
 vdown down 0 0
 vup up 0 0
-bctrl vctrl 0 v = {vmid} - v(down) + v(up)
+bctrl vctrl 0 v = {vmid} - max(v(down), 0) + max(v(up), 0)
 
 * Tian's injection where the amplifier output meets vbn: vbreak runs from the
 * amplifier side to the load side, ibreak pushes into the load side
@@ -56,45 +57,80 @@ edn2 dn2_out 0 vctrl 0 1
 xpump_up vdd 0 0 vbn_copy vdd low low vdd up_out up2_out cp
 xpump_dn vdd 0 0 vbn_copy low vdd vdd low dn_out dn2_out cp
 
-* Start-up already handed off. The zero-current state is also a valid DC solution of
-* the self-biased loop, so a push into vbn that is zero above 0.15 V rules it out
-* without touching the live operating point or its small-signal model.
+* start-up already handed off
 rdone xcore.det vdd 100k
-bassist 0 vbn i = 20u * max(0.15 - v(vbn), 0) / 0.15
 
 * The off tail stacks leave floating nodes in the first guess, which is singular when cold.
 .option rshunt=1e12
 
+* The zero-current state is also a DC solution of the self-biased loop, and from
+* plain guesses the operating point needed gmin and source stepping at every corner
+* and ngspice's transient fallback at ss_cold. Each sweep therefore starts at -50 mV,
+* where vctrl stays at vmid and a hold on vbn and vbp fades out. Each window end gets
+* a hold with a 50 mV dead band around the values that the sweep found there, which
+* carries no current and no conductance at the operating point, so the loop gain
+* is untouched.
+.param vbn_guess=0.6 vbp_guess={vmid} band_on=0
+bfaden 0 vbn i = 10m * (0.6 - v(vbn)) * (max(-v(down), 0) + max(-v(up), 0)) / 0.05
+bfadep 0 vbp i = 10m * ({vmid} - v(vbp)) * (max(-v(down), 0) + max(-v(up), 0)) / 0.05
+bbandn 0 vbn i = {band_on} * 1m * (max({vbn_guess} - 0.05 - v(vbn), 0) - max(v(vbn) - {vbn_guess} - 0.05, 0))
+bbandp 0 vbp i = {band_on} * 1m * (max({vbp_guess} - 0.05 - v(vbp), 0) - max(v(vbp) - {vbp_guess} - 0.05, 0))
+
 .control
-save v(vctrl) v(vbn) v(ampout) i(vbreak) i(vup_meter) i(vdn_meter) i(vtail_meter)
+save v(vctrl) v(vbn) v(vbp) v(ampout) i(vbreak) i(vup_meter) i(vdn_meter) i(vtail_meter)
 let span_down = vmid - 0.15
 let span_up = 1.1 - vmid
 let ends = vector(2)
+let bias_n = vector(2)
+let bias_p = vector(2)
+let edges = vector(2)
 let margins = vector(2)
 let found = 0
 
+* window: both pump-1 currents at least 90% of x times the replica tail current
 foreach half 0 1
   if $half = 0
-    dc vdown 0 $&span_down 0.005
+    dc vdown -0.05 $&span_down 0.0025
   else
-    dc vup 0 $&span_up 0.005
+    dc vup -0.05 $&span_up 0.0025
   end
-
-  * window: both pump-1 currents at least 90% of a quarter of the replica tail current
-  let quarter = 0.25 * abs(i(vtail_meter))
-  let ratio_up = abs(i(vup_meter)) / quarter
-  let ratio_dn = abs(i(vdn_meter)) / quarter
+  let nominal = pump_ratio * abs(i(vtail_meter))
+  let ratio_up = abs(i(vup_meter)) / nominal
+  let ratio_dn = abs(i(vdn_meter)) / nominal
   let ratio_min = (ratio_up lt ratio_dn) * ratio_up + (ratio_up ge ratio_dn) * ratio_dn
   let edge = -1
-  if ratio_min[0] > 0.9
-    meas dc edge when ratio_min=0.9 fall=1
+  meas dc ratio_start find ratio_min at=0
+  if ratio_start > 0.9
+    meas dc edge when ratio_min=0.9 fall=1 from=0
   end
   if edge > 0
+    meas dc vbn_edge find v(vbn) at=edge
+    meas dc vbp_edge find v(vbp) at=edge
+    let edges[$half] = edge
+    let bias_n[$half] = vbn_edge
+    let bias_p[$half] = vbp_edge
     if $half = 0
       let ends[0] = vmid - edge
-      alter vdown dc = $&edge
     else
       let ends[1] = vmid + edge
+    end
+    let found = found + 1
+  end
+end
+
+* loop gain at each end, broken by Tian's injection
+if found = 2
+  foreach half 0 1
+    let guess_n = bias_n[$half]
+    let guess_p = bias_p[$half]
+    let edge = edges[$half]
+    alterparam vbn_guess = $&guess_n
+    alterparam vbp_guess = $&guess_p
+    alterparam band_on = 1
+    reset
+    if $half = 0
+      alter vdown dc = $&edge
+    else
       alter vup dc = $&edge
     end
 
@@ -126,16 +162,11 @@ foreach half 0 1
       let margins[$half] = 180 + phase_unity
       let found = found + 1
     end
-
-    alter vbreak ac = 0
-    alter ibreak ac = 0
-    alter vdown dc = 0
-    alter vup dc = 0
   end
 end
 
 * low and high name the window ends in frequency: low at the high-vctrl end
-if found = 2
+if found = 4
   let window_low_v = ends[0]
   let window_high_v = ends[1]
   let pm_high_deg = margins[0]

@@ -113,3 +113,28 @@ Fix: none yet; the row divider_chain is pending.
 Symptom: from power-down release at M = 40 with the reference running, the period-averaged clk_out frequency swings between 3 MHz and 1.33 GHz for 1.3 us, then vctrl rises to 0.83 V and the output stays near 3 MHz (make wake, tt).
 Cause: not settled yet. The divider chain loses counts during the kicks (see above), and the converter is known to stick below about 0.55 V of swing, which vctrl above 0.65 V gives.
 Fix: none yet.
+
+## Window vanished after the pump retune
+Symptom: the vco bench found no window end at tt once pump 1 was set to x = 0.22.
+Cause: the benches still compared the pump currents with a quarter of the replica tail current, and 0.22 is only 88% of a quarter.
+Fix: the window benches compare with x times the tail current, x = 0.22 as a deck parameter.
+
+## Pump-1 ratio spread across corners
+Symptom: with twelve 0.5 um tail segments, the window's low-frequency end reached a replica current of 2 to 7 uA at ss_cold, where the ring stalls into a low-swing irregular oscillation above vctrl = 0.62 V, while at ff_hot the same end stopped at 0.80 V and 830 MHz, above the 810 MHz limit.
+Cause: the long stack's ratio to the unit tail was 1.08 x at ss_cold and 0.96 x at ff_hot at mid-window, and it falls differently with current at the two corners. No width moves both ends the right way.
+Fix: eight segments of 0.5 um (56 um2). The ratio is 1.09 x at ss_cold and 1.01 x at ff_hot, the low ends sit near 16 uA and 88 uA of replica current, and the 50-sample mismatch stays within 3% at mean plus and minus 3 sigma (-2.23 to 1.63%, cp, tt).
+
+## Operating point of the vco and bias loop benches
+Symptom: every DC operating point needed gmin and source stepping, at ss_cold ngspice fell back to a transient operating point at every sweep point and landed in the zero-current state, and a .nodeset at the right values did not help.
+Cause: the self-biased loop has a zero-current solution, and with the ring, prescaler and converters attached Newton's method wandered into it from any guess at the slow and cold corner.
+Fix: the window is swept on a bias generator of its own, with a hold on vbn and vbp that fades out over the first 50 mV of each sweep. The ring side is at 0 V during the sweeps and starts its transient from initial conditions on the bias nets at mid-window. The bias loop bench holds vbn and vbp with a 50 mV dead band around the sweep's values at each window end.
+
+## High-frequency end read before vbp settled
+Symptom: the vco bench read 934 MHz at the ss_hot window top, against 1.11 GHz in a longer run.
+Cause: vbp settles against C2 through the vbp replica, which took about 60 ns for the step from the window's low end, and the bench read after 25 ns.
+Fix: each end is held until vbp has settled (100 ns at the low end, 60 ns at the high end) and read at the end of the hold.
+
+## Window top at ss_hot below 1.2 GHz (not fixed)
+Symptom: the window's high-frequency end is at vctrl = 0.356 V and 1.11 GHz at ss_hot, against 1.2 GHz wanted on the schematic.
+Cause: wider pump-1 switches move the pump's own end lower, but from about 0.35 V down the bias amplifier runs out of output range (replica error above 5 mV), and 1.2 GHz needs vctrl near 0.325 V there.
+Fix: none in the pumps. The bias amplifier's output range in bias_gen has to reach vbn of about 0.75 V at vctrl = 0.325 V, ss_hot.

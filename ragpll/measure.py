@@ -1,4 +1,4 @@
-"""Waveform measurements shared by the benches: edges, averaged frequency, settling, phase error."""
+"""Waveform measurements shared by the benches: edges, swings, averaged frequency, settling, phase error."""
 import numpy as np
 
 
@@ -28,6 +28,50 @@ def crossings(t, v, level, rising=True):
         idx = np.nonzero(above[:-1] & ~above[1:])[0]
     v0, v1 = v[idx], v[idx + 1]
     return t[idx] + (level - v0) / (v1 - v0) * (t[idx + 1] - t[idx])
+
+
+def hysteresis_edges(t, v, low, high, rising=True):
+    """Edge times with hysteresis: v must swing from below low to above high (or back).
+
+    Each edge is timed where v last crosses the mid level on that swing, so a
+    slow or noisy signal inside the band gives no edge at all.
+    """
+    t, v = _check(t, v)
+    if not high > low:
+        raise MeasureError("the high threshold must lie above the low one")
+    mid = 0.5 * (low + high)
+    state = np.where(v <= low, -1, np.where(v >= high, 1, 0))
+    marked = np.nonzero(state)[0]
+    if marked.size < 2:
+        return np.empty(0)
+    held = state[marked]
+    start, stop = (-1, 1) if rising else (1, -1)
+    flips = np.nonzero((held[:-1] == start) & (held[1:] == stop))[0]
+    times = []
+    for k in flips:
+        first, last = marked[k], marked[k + 1]
+        part = v[first:last + 1] >= mid if rising else v[first:last + 1] <= mid
+        # last sample on the start side of mid before the swing completes
+        before = first + np.nonzero(~part[:-1] & part[1:])[0][-1]
+        v0, v1 = v[before], v[before + 1]
+        times.append(t[before] + (mid - v0) / (v1 - v0) * (t[before + 1] - t[before]))
+    return np.array(times)
+
+
+def cycle_swings(t, v, marks):
+    """Half the peak-to-peak of v between each pair of successive marks."""
+    t, v = _check(t, v)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2 or np.any(np.diff(marks) <= 0):
+        raise MeasureError("need two or more increasing marks")
+    index = np.searchsorted(t, marks)
+    spans = []
+    for a, b in zip(index[:-1], index[1:]):
+        part = v[a:b + 1]
+        if part.size < 2:
+            raise MeasureError("a cycle holds fewer than two samples")
+        spans.append(0.5 * (part.max() - part.min()))
+    return np.array(spans)
 
 
 def window_frequency(edges, start, stop):

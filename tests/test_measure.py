@@ -141,3 +141,62 @@ def test_counts_between_needs_increasing_marks():
         measure.counts_between(np.arange(10.0), np.array([5.0, 2.0]))
     with pytest.raises(measure.MeasureError):
         measure.counts_between(np.arange(10.0), np.array([5.0]))
+
+
+def test_hysteresis_edges_of_a_sine():
+    t = np.arange(0.0, 10e-9, 1e-12)
+    v = 0.3 * np.sin(2 * np.pi * 1.0e9 * t)
+    rise = measure.hysteresis_edges(t, v, -0.1, 0.1)
+    fall = measure.hysteresis_edges(t, v, -0.1, 0.1, rising=False)
+    # the first rise at t = 0 starts inside the band, so it is not an edge
+    assert rise.size == 9
+    assert np.allclose(rise, np.arange(1, 10) * 1e-9, atol=2e-12)
+    assert np.allclose(fall, np.arange(0, 10) * 1e-9 + 0.5e-9, atol=2e-12)
+
+
+def test_hysteresis_edges_ignore_noise_on_a_dead_ring():
+    rng = np.random.default_rng(7)
+    t = np.arange(0.0, 100e-9, 5e-12)
+    v = 0.4e-3 * rng.standard_normal(t.size)
+    assert measure.crossings(t, v, 0.0).size > 1000
+    assert measure.hysteresis_edges(t, v, -0.05, 0.05).size == 0
+
+
+def test_hysteresis_edges_stop_with_the_ring():
+    rng = np.random.default_rng(11)
+    t = np.arange(0.0, 60e-9, 2e-12)
+    v = np.where(t < 20.03e-9, 0.35 * np.sin(2 * np.pi * 0.5e9 * t), 0.0)
+    v = v + 0.5e-3 * rng.standard_normal(t.size)
+    rise = measure.hysteresis_edges(t, v, -0.05, 0.05)
+    assert rise.size == 9
+    assert rise[-1] == pytest.approx(18e-9, abs=5e-12)
+
+
+def test_hysteresis_edges_count_one_edge_through_a_noisy_crossing():
+    rng = np.random.default_rng(3)
+    t = np.arange(0.0, 40e-9, 5e-12)
+    v = 0.2 * np.sin(2 * np.pi * 0.1e9 * t) + 5e-3 * rng.standard_normal(t.size)
+    assert measure.crossings(t, v, 0.0).size > 4
+    rise = measure.hysteresis_edges(t, v, -0.05, 0.05)
+    assert rise.size == 3
+    assert np.allclose(rise, [10e-9, 20e-9, 30e-9], atol=0.3e-9)
+
+
+def test_hysteresis_edges_need_ordered_thresholds():
+    t = np.arange(0.0, 2e-9, 1e-12)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(measure.MeasureError):
+        measure.hysteresis_edges(t, v, 0.1, -0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.hysteresis_edges(t[::-1], v, -0.1, 0.1)
+
+
+def test_cycle_swings_are_half_the_peak_to_peak():
+    t = np.arange(0.0, 4e-9, 1e-12)
+    v = 0.6 + np.where(t < 2e-9, 0.4, 0.2) * np.sin(2 * np.pi * 1e9 * t)
+    swings = measure.cycle_swings(t, v, [0.0, 1e-9, 2e-9, 3e-9])
+    assert np.allclose(swings, [0.4, 0.4, 0.2], atol=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_swings(t, v, [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_swings(t, v, [2e-9, 1e-9])

@@ -43,8 +43,8 @@ runs/r1_bias_headroom.txt: all
 	  --title "bias generator across vctrl: amplifier tail V_DS and replica error"
 
 runs/r2_pump_kick.txt: all
-	$(RECORD) benches/kick.sp --corners tt ss_cold ff_cold --post "$(PYTHON) benches/kick.py" --out $@ \
-	  --title "pump 2 held UP then DN for 20 ns: vbp, latch and converter swings, ring cycles per div_clk period"
+	$(RECORD) benches/kick.sp --corners tt ss_hot ss_cold ff_hot ff_cold --post "$(PYTHON) benches/kick.py" --out $@ \
+	  --title "pumps held UP then DN for 200 ns each: vbp, ring, latch, prescaler and converter swings, ring cycles per div_clk period"
 
 runs/r3_operating_point.txt: all
 	$(PYTHON) -m ragpll.opoint --out $@

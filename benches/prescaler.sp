@@ -1,4 +1,4 @@
-* prescaler: 4/5 counts driven by the ring at 0.8 GHz, 1.0 GHz and its ceiling
+* prescaler: 4/5 counts driven by the ring at three points of its range, and its free-running speed
 .option method=gear reltol=1e-4 seed=1
 .param lowic=0.6
 .csparam vsupply={vdd}
@@ -27,10 +27,20 @@ xconv3 vdd 0 vdd vbn vbl p3 n3 out3 cml2cmos
 vmc mcsrc 0 pulse(0 {vdd} 62n 20p 20p 1 2)
 rmc mcsrc mc 1k
 
-xpre vddpre 0 vbn vbl p0 n0 mc outp outn prescaler
+xpre vddpre 0 vbn vbp p0 n0 mc outp outn prescaler
 * cml2cmos input
 coutp outp 0 10f
 coutn outn 0 10f
+
+* A copy with its input at rest on the ring's common level runs free. Four times its
+* output frequency against the ring's, on the same vbn and vbp, is its speed margin.
+rrestp p0 rest 20k
+rrestn n0 rest 20k
+crest rest 0 50f
+vmcfree mcfree 0 0
+xfree vdd 0 vbn vbp rest rest mcfree freep freen prescaler
+cfreep freep 0 10f
+cfreen freen 0 10f
 
 * Bias guesses for the operating point. With vbn alone it failed at some
 * vctrl values and fell back to ngspice's transient operating point, which
@@ -46,12 +56,12 @@ coutn outn 0 10f
 .ic v(xpre.m3p)={lowic} v(xpre.m3n)={vdd} v(xpre.q3p)={lowic} v(xpre.q3n)={vdd}
 
 .control
-save v(p0) v(n0) v(outp) v(outn) v(vbn) i(vpre)
+save v(p0) v(n0) v(outp) v(outn) v(freep) v(freen) v(vbn) i(vpre)
 
-* vctrl for 0.8 GHz and 1.0 GHz, then the floor that gives the ring's ceiling
-set values = ( 0.6 0.555 0.1 )
+* vctrl near 0.5, 1.0 and 1.7 GHz at tt
+set values = ( 0.65 0.555 0.42 )
 set index = 1
-foreach point low nominal ceiling
+foreach point low nominal high
   alter vset dc = $values[$index]
   tran 2p 135n 0 2p
 
@@ -65,6 +75,18 @@ foreach point low nominal ceiling
     let tin = (tin2 - tin1) / 20
     let fin = 1e-6 / tin
     echo "f_in_{$point}_mhz = $&fin"
+  end
+
+  * free-running copy over four output cycles
+  let tf1 = -1
+  let tf2 = -1
+  meas tran tf1 when v(freep)=v(freen) rise=2 td=12n
+  meas tran tf2 when v(freep)=v(freen) rise=6 td=12n
+  if tf1 > 0 & tf2 > tf1 & tin > 0
+    let ffree = 4 * 4 / (tf2 - tf1) / 1e6
+    let margin = ffree * tin * 1e6
+    echo "f_free_{$point}_mhz = $&ffree"
+    echo "speed_ratio_{$point} = $&margin"
   end
 
   let vbnlevel = -1

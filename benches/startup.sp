@@ -1,4 +1,4 @@
-* startup: power-down release with the reference running and the divider held, so run stays low
+* startup: power-down release with the reference running, first with the divider held so run stays low, then with it released
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/ragpll.sp
 .include benches/divider.inc
@@ -9,13 +9,16 @@ vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd pd_src pd 1k
 vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 19.95n 40n)
 rref ref_src ref 1k
-vrst rst_src 0 0
+* rst_n held low for the first run; the second follows pd, as in use
+vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd * release})
+.param release=0
 rrst rst_src rst_n 1k
 xtop vdd 0 pd ref clk_out div_clk mc fb run ragpll
 xdiv vdd 0 div_clk rst_n mc fb run divider_harness m=40
 cload clk_out 0 50f
 
 .option method=gear reltol=1e-4 rshunt=1e12
+.csparam half_vdd={vdd/2}
 .control
 save v(xtop.vbn) v(xtop.vctrl) v(xtop.p0) v(xtop.n0) v(run)
 tran 5p 420n 0 20p
@@ -35,10 +38,21 @@ let f_start_mhz = 8 / (t_b - t_c) / 1e6
 meas tran vctrl_handoff find v(xtop.vctrl) at=t_settled
 meas tran vctrl_end find v(xtop.vctrl) at=420n
 let vctrl_drift_mv = (vctrl_end - vctrl_handoff) * 1e3
-meas tran run_max max v(run)
 
 echo "bias_ns = $&bias_ns"
 echo "f_start_mhz = $&f_start_mhz"
 echo "vctrl_drift_mv = $&vctrl_drift_mv"
+destroy all
+
+* divider released with pd: run must rise once div_clk runs
+alterparam release=1
+reset
+tran 5p 250n 0 20p
+let run_rise = -1
+meas tran run_rise when v(run)=$&half_vdd rise=1
+if run_rise > 0
+  let run_ns = (run_rise - 20n) * 1e9
+  echo "run_ns = $&run_ns"
+end
 .endc
 .end

@@ -25,7 +25,7 @@ xpump vdd 0 pd vbn upp upn dnp dnn vctrl vbp cp
 * ring loads as in the top level: prescaler on p0, converters on the others
 vmc mcsrc 0 0
 rmc mcsrc mc 1k
-xpre vdd 0 vbn vbl p0 n0 mc prep pren prescaler
+xpre vdd 0 vbn vbp p0 n0 mc prep pren prescaler
 cprep prep 0 10f
 cpren pren 0 10f
 xconv1 vdd 0 vdd vbn vbl p1 n1 out1 cml2cmos

@@ -37,41 +37,118 @@ xlin vbl vdd ltail vss sg13_lv_nmos w=2u l=0.13u
 xldiode vbl vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xlctrl vbl vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 
-* start-up
-* en is high from pd release until the vctrl sensor beats the reference
-xenp1 en1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u
-xenp2 en det en1 vdd sg13_lv_pmos w=1u l=0.13u
-xenn1 en pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-xenn2 en det vss vss sg13_lv_nmos w=0.5u l=0.13u
-xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* vbp clamps to vctrl
+* Each compares a PMOS on vbp with a copy on vctrl, 1.3 times wider on the side that
+* must not win in lock. The winner's node is squared up by two inverters, which switch a
+* current source about as large as pump 2 onto vbp. The switches sit at full gate drive
+* off in lock, so the clamps leak nanoamps there, and the current limit keeps the ripple
+* on C2 to a few millivolts while they act.
+xlosense losense vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xlodiode losense losense vss vss sg13_lv_nmos w=1u l=0.5u
+xlomirror lonode losense vss vss sg13_lv_nmos w=1u l=0.5u
+xloref lonode vctrl vdd vdd sg13_lv_pmos w=10.4u l=1u ng=2
+xloinv1p loact lonode vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xloinv1n loact lonode vss vss sg13_lv_nmos w=0.5u l=0.13u
+xloinv2p logate loact vdd vdd sg13_lv_pmos w=1u l=0.13u
+xloinv2n logate loact vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlosrc lomid vbl vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4         ; about I_D, as two unit load devices
+xlosw vbp logate lomid vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* Reference, a long PMOS at full gate drive, on only while en is high. The hand-off
-* point moves with it: the ring starts near 320 MHz at ss_hot and 740 MHz at ff_cold.
-xsref sref enb vdd vdd sg13_lv_pmos w=3u l=8u
+xhiref hinode vctrl vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xhisense hisense vbp vdd vdd sg13_lv_pmos w=10.4u l=1u ng=2
+xhidiode hisense hisense vss vss sg13_lv_nmos w=1u l=0.5u
+xhimirror hinode hisense vss vss sg13_lv_nmos w=1u l=0.5u
+xhiinv1p hiact hinode vdd vdd sg13_lv_pmos w=1u l=0.13u
+xhiinv1n hiact hinode vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhiinv2p higate hiact vdd vdd sg13_lv_pmos w=1u l=0.13u
+xhiinv2n higate hiact vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhisrc himid vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4          ; a unit tail, about I_D
+xhisw vbp higate himid vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* start-up and range floor
+* The reference runs from a poly resistor whenever pd is low. Its current is
+* (vdd - Vgs) / R, which moves far less over the corners than a long PMOS at full gate
+* drive, and the ring's frequency at a given replica current moves little too.
+xrefsw refr pd vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrref refr sref vss rppd w=0.5e-6 l=48e-6 b=1                  ; 50 kohm, about 15 uA at tt
 xsrefd sref sref vss vss sg13_lv_nmos w=2u l=1u
-xsrefoff sref enb vss vss sg13_lv_nmos w=1u l=0.13u
 
-* hand-off detector: a 0.4 copy of a load control device against the reference,
-* which trips near 70 uA of replica current at tt
+* floor detector: a 0.4 copy of a load control device against the reference. det is
+* high while the replica carries more than about 75 uA at tt (near 450 MHz).
 xsense det vctrl vdd vdd sg13_lv_pmos w=4u l=0.3u
 xsrefm det sref vss vss sg13_lv_nmos w=2u l=1u
 xdetclr det pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* approach detector at a quarter of the hand-off current
+* 20% more reference while the floor pulls, so that it lets go a little above its
+* trip point and does not chatter
+xhyst det low hystsrc vss sg13_lv_nmos w=0.5u l=0.13u
+xhystm hystsrc sref vss vss sg13_lv_nmos w=0.4u l=1u
+
+* low = not (det or pd): the floor pulls vctrl down
+xlowp1 low1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlowp2 low det low1 vdd sg13_lv_pmos w=1u l=0.13u
+xlown1 low pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlown2 low det vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* start-up latch: started is cleared by pd and set by the first det, and en is high
+* from pd release until then
+xst1p1 st1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst1p2 started stb st1 vdd sg13_lv_pmos w=1u l=0.13u
+xst1n1 started pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xst1n2 started stb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xst2p1 st2 det vdd vdd sg13_lv_pmos w=1u l=0.13u
+xst2p2 stb started st2 vdd sg13_lv_pmos w=1u l=0.13u
+xst2n1 stb det vss vss sg13_lv_nmos w=0.5u l=0.13u
+xst2n2 stb started vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenp1 en1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenp2 en started en1 vdd sg13_lv_pmos w=1u l=0.13u
+xenn1 en pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenn2 en started vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* approach detector at a quarter of the floor current
 xnear near vctrl vdd vdd sg13_lv_pmos w=4u l=0.3u
 xnearm near sref vss vss sg13_lv_nmos w=0.5u l=1u
 xnearclr near pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xfarp far near vdd vdd sg13_lv_pmos w=1u l=0.13u
 xfarn far near vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* vctrl pull-down, mirrored from the reference: fast until the approach detector
-* fires, then slow, so that the hand-off detector does not overshoot. The en switch
-* stacks under both, because their off-state leakage is microamps when hot.
-xpullfast vctrl sref fastsrc vss sg13_lv_nmos w=44u l=1u ng=4
-xpullgate fastsrc far pullsrc vss sg13_lv_nmos w=8u l=0.13u ng=2
-xpullslow vctrl sref pullsrc vss sg13_lv_nmos w=12u l=1u
-xpullen pullsrc en vss vss sg13_lv_nmos w=12u l=0.13u ng=2
+* vctrl pull-downs, mirrored from the reference
+* The fast one runs only at start-up, until the approach detector fires. The floor's
+* own runs whenever low is high. Each has a switch on either side of its mirror, and
+* while off the node between the top switch and the mirror is pulled to vdd, so the top
+* switch sits at a negative Vgs. One plain off switch leaks tens of nanoamps from vctrl
+* at ff_hot.
+xfastp1 fastoff en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfastp2 fastoff far vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfastn1 fastoff far fastmid vss sg13_lv_nmos w=1u l=0.13u
+xfastn2 fastmid en vss vss sg13_lv_nmos w=1u l=0.13u
+xfastonp faston fastoff vdd vdd sg13_lv_pmos w=1u l=0.13u
+xfastonn faston fastoff vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpullfasttop vctrl faston fast1 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xpullfastlift fast1 faston vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpullfast fast1 sref fast2 vss sg13_lv_nmos w=44u l=1u ng=4
+xpullfastbot fast2 faston vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+
+xpullslowtop vctrl low slow1 vss sg13_lv_nmos w=4u l=0.13u
+xpullslowlift slow1 low vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpullslow slow1 sref slow2 vss sg13_lv_nmos w=12u l=1u ng=2
+xpullslowbot slow2 low vss vss sg13_lv_nmos w=3u l=0.13u
+
+* ceiling: vctrl is pushed back up while the replica carries more than five times
+* the floor current, so that the divider's clock stays within the counters' timing.
+* The pull-up is built like the pull-downs, its middle node held at vss while off.
+xceilsense ceil vctrl vdd vdd sg13_lv_pmos w=4u l=0.3u
+xceilm ceil sref vss vss sg13_lv_nmos w=8u l=1u ng=2
+xceilclr ceil pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xceilhyst ceil ceilb ceilh vss sg13_lv_nmos w=0.5u l=0.13u
+xceilhystm ceilh sref vss vss sg13_lv_nmos w=2u l=1u
+xceilbp ceilb ceil vdd vdd sg13_lv_pmos w=1u l=0.13u
+xceilbn ceilb ceil vss vss sg13_lv_nmos w=0.5u l=0.13u
+xceilup1 ceil1 ceilb vdd vdd sg13_lv_pmos w=2u l=0.3u
+xceildrop ceil1 ceilb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xceilup2 vctrl ceilb ceil1 vdd sg13_lv_pmos w=2u l=0.3u
 
 * vbn kick, weak so that the amplifier overrides it once its tail is on
 xkick vbn enb vdd vdd sg13_lv_pmos w=0.5u l=2u
@@ -83,6 +160,7 @@ xfollowln vbl en vctrl vss sg13_lv_nmos w=1u l=0.13u
 xfollowlp vbl enb vctrl vdd sg13_lv_pmos w=2u l=0.13u
 
 * power-down clamps
+xhiclr hinode pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 xclampn vbn pd vss vss sg13_lv_nmos w=2u l=0.13u
 xclampp vbp pdb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xclampl vbl pdb vdd vdd sg13_lv_pmos w=4u l=0.13u

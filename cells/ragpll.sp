@@ -12,7 +12,7 @@ xring vdd vss vbn vbp p0 n0 p1 n1 p2 n2 p3 n3 vco_core
 xpfd vdd vss vbn vbl run ref fb upp upn dnp dnn pfd
 
 * divider chain
-xpre vdd vss vbn vbl p0 n0 mc prep pren prescaler
+xpre vdd vss vbn vbp p0 n0 mc prep pren prescaler
 xdivclk vdd vss pd vbn vbl prep pren div_clk cml2cmos
 xclkout vdd vss pd vbn vbl p2 n2 clk_out cml2cmos
 

@@ -74,6 +74,38 @@ def cycle_swings(t, v, marks):
     return np.array(spans)
 
 
+def phase_counts(edges, marks):
+    """Cycles of edges between successive marks, from the edge phase interpolated at each mark.
+
+    A mark that lags its edge by a slowly changing delay still gives whole counts.
+    Returns the counts, rounded, and the largest distance of a count from its whole number.
+    """
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2 or np.any(np.diff(marks) <= 0):
+        raise MeasureError("need two or more increasing marks")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("need two or more increasing edges")
+    if marks[0] < edges[0] or marks[-1] > edges[-1]:
+        raise MeasureError("marks lie outside the edges")
+    phase = np.interp(marks, edges, np.arange(edges.size, dtype=float))
+    spans = np.diff(phase)
+    counts = np.rint(spans).astype(int)
+    return counts, float(np.abs(spans - counts).max())
+
+
+def preceding(edges, marks):
+    """Index of the last edge at or before each mark."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if edges.size == 0 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("need increasing edges")
+    index = np.searchsorted(edges, marks, side="right") - 1
+    if np.any(index < 0):
+        raise MeasureError("a mark comes before the first edge")
+    return index
+
+
 def window_frequency(edges, start, stop):
     """Mean frequency over [start, stop] from rising-edge times, counting fractional cycles."""
     edges = np.asarray(edges, dtype=float)

@@ -200,3 +200,43 @@ def test_cycle_swings_are_half_the_peak_to_peak():
         measure.cycle_swings(t, v, [1e-9])
     with pytest.raises(measure.MeasureError):
         measure.cycle_swings(t, v, [2e-9, 1e-9])
+
+
+def test_phase_counts_follow_a_drifting_delay():
+    ring = np.arange(0, 400) * 1.0e-9
+    # fb lags the ring edge that made it by a delay that grows from 0.2 to 0.6 ns
+    fb = np.array([10, 49, 88, 127, 166]) * 1.0e-9 + np.linspace(0.2e-9, 0.6e-9, 5)
+    counts, residue = measure.phase_counts(ring, fb)
+    assert list(counts) == [39, 39, 39, 39]
+    assert residue == pytest.approx(0.1, abs=1e-9)
+    assert list(measure.counts_between(ring, fb + np.array([0, 0, 0.85e-9, 0, 0]))) == [39, 40, 38, 39]
+
+
+def test_phase_counts_see_a_lost_cycle():
+    ring = np.delete(np.arange(0, 200) * 1.0e-9, 60)
+    counts, residue = measure.phase_counts(ring, np.array([10.5, 49.5, 88.5, 127.5]) * 1e-9)
+    assert list(counts) == [39, 38, 39]
+    # one mark halfway between whole counts gives the worst residue, in either order
+    _, worst_late = measure.phase_counts(ring, np.array([10.5, 49.5, 89.0]) * 1e-9)
+    _, worst_early = measure.phase_counts(ring, np.array([10.0, 49.5, 88.5]) * 1e-9)
+    assert worst_late == pytest.approx(0.5, abs=1e-9)
+    assert worst_early == pytest.approx(0.5, abs=1e-9)
+
+
+def test_phase_counts_need_marks_inside_the_edges():
+    ring = np.arange(0, 100) * 1.0e-9
+    with pytest.raises(measure.MeasureError):
+        measure.phase_counts(ring, np.array([50e-9, 120e-9]))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_counts(ring, np.array([50e-9]))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_counts(ring[::-1], np.array([10e-9, 50e-9]))
+
+
+def test_preceding_finds_the_edge_before_each_mark():
+    edges = np.array([1.0, 2.0, 3.0, 4.0])
+    assert list(measure.preceding(edges, [1.5, 2.0, 3.99, 7.0])) == [0, 1, 2, 3]
+    with pytest.raises(measure.MeasureError):
+        measure.preceding(edges, [0.5, 2.5])
+    with pytest.raises(measure.MeasureError):
+        measure.preceding(edges[::-1], [2.5])

@@ -113,3 +113,33 @@ Fix: none yet; the row divider_chain is pending.
 Symptom: from power-down release at M = 40 with the reference running, the period-averaged clk_out frequency swings between 3 MHz and 1.33 GHz for 1.3 us, then vctrl rises to 0.83 V and the output stays near 3 MHz (make wake, tt).
 Cause: not settled yet. The divider chain loses counts during the kicks (see above), and the converter is known to stick below about 0.55 V of swing, which vctrl above 0.65 V gives.
 Fix: none yet.
+
+## Holding DN turned the bias amplifier off
+Symptom: with both pumps held DN and vctrl forced, vbp rose to 1.10 V, vbn fell to 0.35 V and the ring stopped at every vctrl tried (tt).
+Cause: pump 2 sources 0.7 I_D into vbp, more than the vbp replica sinks, so vbp ran to vdd. The amplifier's tail is biased from vbp, so it turned off and vbn was no longer held.
+Fix: an upper vbp clamp in bias_gen that sinks the surplus once vbp is above vctrl by about a tenth of the load overdrive.
+
+## Proportional vbp clamp conducted in lock
+Symptom: at ff_hot with vctrl at the 1.0 GHz point and the pumps idle, the two clamps carried 9 uA against each other, a tenth of the vbp replica's current.
+Cause: each clamp mirrored the surplus of a current comparison through a diode. Off, the comparison node sat 0.2 V from its rail, where a minimum-length diode at ff_hot still conducts, and the output repeated it 50 to 80 times.
+Fix: the comparison node drives two inverters, which switch a current source of about I_D onto vbp. The switches are at full gate drive off in lock, and the clamps now leak nanoamps there.
+
+## Slow clamp outputs rang against C2
+Symptom: with 1 um output devices the clamped vbp oscillated with a 20 ns period during a held pump, and the ring's swing dipped below 0.35 V in the divchain run (tt).
+Cause: the large output gates put a pole near the loop's crossover on C2.
+Fix: the switched clamps, whose comparators use 0.5 um mirrors. The ripple on vbp is 31 to 37 mV peak to peak at vctrl = 0.6 V, tt.
+
+## Armed floor leaked 47 nA from vctrl
+Symptom: the floor deck gave 47.6 nA from vctrl at ff_hot.
+Cause: the pull-down mirrors stay on, because the floor's reference stays on, and two stacked minimum-length switches at 0 V gate still leak a few nanoamps a micron when hot.
+Fix: the node between the top switch and its mirror is pulled to vdd while off, so the top switch sits at a negative Vgs. The ceiling pull-up is built the same way with its middle node at vss. bias_gen now draws 0.31 nA from vctrl at ff_hot.
+
+## Delay of fb read as miscounts
+Symptom: the divchain run at tt counted 40 and 38 ring cycles in two fb periods with no prescaler cycle other than 4 or 5 ring cycles long.
+Cause: ring edges were counted between fb edges, but fb lags the ring edge that made it by the prescaler, the converter and the counters, about 0.5 ns, and that delay changes by a good part of a ring cycle as the ring sweeps to 2 GHz.
+Fix: each fb is traced back to the prescaler edge before it and that to the ring edge before it, and the ring is counted between those.
+
+## Level-shift converter stuck low at ss_cold
+Symptom: the first converter with NMOS followers in front of the PMOS stage gave no output edge at ss_cold, from either 0.35 V or 0.62 V of input swing.
+Cause: 4 um PMOS at the followers' levels drove a 1 um NMOS mirror diode so hard that the mirror's PMOS input went to triode and the mirror always won.
+Fix: 1.5 um PMOS into a 2 um diode, wider followers and sinks at a quarter of the unit tail.

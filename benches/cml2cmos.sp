@@ -1,4 +1,4 @@
-* cml2cmos: duty cycle and delay into 50 fF, power-down current
+* cml2cmos: duty cycle and delay into 50 fF from the ring's stage and from 0.35 V of swing, power-down current
 .option method=gear reltol=1e-4
 .param vctrlset=0.579 period=1n pdset=0 parkset=0
 
@@ -41,8 +41,17 @@ xnextctrlp nextp vbp aux aux sg13_lv_pmos w=10u l=0.3u ng=4
 xdut vdd 0 pd vbn vbl inp inn out cml2cmos
 cload out 0 50f
 
+* a second converter from the least swing the chain allows, 0.35 V below vdd, through
+* 1 kohm with 50 ps edges
+vsmallp smallpsrc 0 pulse({vdd - 0.35} {vdd} 0.2n 50p 50p {period / 2 - 50p} {period})
+vsmalln smallnsrc 0 pulse({vdd} {vdd - 0.35} 0.2n 50p 50p {period / 2 - 50p} {period})
+rsmallp smallpsrc smallp 1k
+rsmalln smallnsrc smalln 1k
+xsmall vdd 0 pd vbn vbl smallp smalln outsmall cml2cmos
+cloadsmall outsmall 0 50f
+
 .control
-save v(inp) v(inn) v(out) v(vdd) i(vdd)
+save v(inp) v(inn) v(out) v(smallp) v(smalln) v(outsmall) v(vdd) i(vdd)
 
 * 1.0 GHz: cycles 6 to 11
 alterparam vctrlset=0.579
@@ -74,6 +83,18 @@ if crossin > 0 and rise1 > crossin and fall1 > rise1 and rise2 > fall1 and curre
   echo "delay_1g_ps = $&delay_1g_ps"
   echo "power_1g_mw = $&power_1g_mw"
 end
+let srise1 = -1
+let sfall1 = -1
+let srise2 = -1
+meas tran srise1 when v(outsmall)=$&half rise=2 from=6n
+let srise1v = srise1
+meas tran sfall1 when v(outsmall)=$&half fall=1 from=$&srise1v
+let sfall1v = sfall1
+meas tran srise2 when v(outsmall)=$&half rise=1 from=$&sfall1v
+if srise1 > 0 and sfall1 > srise1 and srise2 > sfall1
+  let duty_small_1g_pct = 100 * (sfall1 - srise1) / (srise2 - srise1)
+  echo "duty_small_1g_pct = $&duty_small_1g_pct"
+end
 
 * 2.0 GHz with the bias near the ring's ceiling: cycles 6 to 11
 alterparam vctrlset=0.35
@@ -104,6 +125,18 @@ if crossin > 0 and rise1 > crossin and fall1 > rise1 and rise2 > fall1 and curre
   echo "duty_2g_pct = $&duty_2g_pct"
   echo "delay_2g_ps = $&delay_2g_ps"
   echo "power_2g_mw = $&power_2g_mw"
+end
+let srise1 = -1
+let sfall1 = -1
+let srise2 = -1
+meas tran srise1 when v(outsmall)=$&half rise=2 from=3n
+let srise1v = srise1
+meas tran sfall1 when v(outsmall)=$&half fall=1 from=$&srise1v
+let sfall1v = sfall1
+meas tran srise2 when v(outsmall)=$&half rise=1 from=$&sfall1v
+if srise1 > 0 and sfall1 > srise1 and srise2 > sfall1
+  let duty_small_2g_pct = 100 * (sfall1 - srise1) / (srise2 - srise1)
+  echo "duty_small_2g_pct = $&duty_small_2g_pct"
 end
 
 * power-down: bias_gen clamps vbn to 0 and vbl to vdd, the drive still toggles at 1.0 GHz

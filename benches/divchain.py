@@ -14,7 +14,7 @@ SWING = 0.35          # least differential swing (half peak-to-peak) of ring and
 BAND = 0.3 * SWING    # edge thresholds at +-30% of it, so a stopped stage gives no edge
 UP_START = 150e-9
 DN_START = 350e-9
-FLOOR_WINDOW = 80e-9  # end of the run, where the floor holds the ring
+FLOOR_WINDOW = 150e-9  # end of the run, where the floor holds the ring; two of its cycles at ss_cold
 
 
 def main():
@@ -45,6 +45,7 @@ def main():
     print(f"miscounts = {int(np.count_nonzero(counts != M))}")
 
     # gaps: every ring period from the first pump hold to the end, against the floor's
+    # longest, which is where it trips
     periods = np.diff(ring)
     held = periods[ring[:-1] >= UP_START]
     floor = periods[ring[:-1] >= stop - FLOOR_WINDOW]
@@ -52,7 +53,7 @@ def main():
         raise SystemExit("too few ring periods in the holds or at the floor")
     print(f"ring_period_max_ns = {held.max() * 1e9:.4f}")
     print(f"ring_gap_ratio = {held.max() / floor.max():.4f}")
-    print(f"f_floor_mhz = {1e-6 / floor.mean():.1f}")
+    print(f"f_floor_mhz = {1e-6 / floor.max():.1f}")
 
     # ceiling: highest frequency over four ring cycles while UP is held
     up = ring[(ring >= UP_START) & (ring < DN_START)]

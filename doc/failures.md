@@ -143,3 +143,13 @@ Fix: each fb is traced back to the prescaler edge before it and that to the ring
 Symptom: the first converter with NMOS followers in front of the PMOS stage gave no output edge at ss_cold, from either 0.35 V or 0.62 V of input swing.
 Cause: 4 um PMOS at the followers' levels drove a 1 um NMOS mirror diode so hard that the mirror's PMOS input went to triode and the mirror always won.
 Fix: 1.5 um PMOS into a 2 um diode, wider followers and sinks at a quarter of the unit tail.
+
+## Range floor spans the whole allowed band (not fixed)
+Symptom: the lowest ring frequency held by the floor with DN held is 265 MHz at ss_cold and 617 MHz at ff_hot (divchain), so ss_cold misses 300 MHz and the corners leave no margin inside 300 to 700 MHz.
+Cause: the reference is (vdd - Vgs) / R, which is lowest at 1.08 V and slow cold and highest at 1.32 V and fast hot, the same way the ring's frequency at a given current moves.
+Fix: none yet. A Vgs / R reference, whose current rises at the slow corners, is the next step.
+
+## run rises before the bias has settled (not fixed)
+Symptom: with the divider released at pd release, run rose 70 ns after it at tt, while the bias generator settled only at 77.7 ns (startup).
+Cause: the prescaler now runs on vbn and vbp and oscillates on its own as soon as its tails conduct, before the ring starts from its power-down state, so div_clk clocks the divider's reset synchronizer early.
+Fix: none yet. The detector is freed during the last part of start-up, which the wake run has to show is harmless, or run must also wait for the start-up latch.

@@ -46,6 +46,8 @@ cfreen freen 0 10f
 * vctrl values and fell back to ngspice's transient operating point, which
 * did not finish.
 .nodeset v(vbn)=0.6 v(vbp)=0.6 v(vbl)=0.6
+* bias_gen handed off: its start-up latch set
+.nodeset v(xbias.xcore.started)={vdd} v(xbias.xcore.stb)=0 v(xbias.xcore.en)=0
 
 * The ring gets a differential start, because from 0 V it can settle into
 * a common-mode lock. Prescaler in state 000.

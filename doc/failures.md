@@ -158,3 +158,42 @@ Fix: each end is held until vbp has settled (100 ns at the low end, 60 ns at the
 Symptom: the window's high-frequency end is at vctrl = 0.356 V and 1.11 GHz at ss_hot, against 1.2 GHz wanted on the schematic.
 Cause: wider pump-1 switches move the pump's own end lower, but from about 0.35 V down the bias amplifier runs out of output range (replica error above 5 mV), and 1.2 GHz needs vctrl near 0.325 V there.
 Fix: none in the pumps. The bias amplifier's output range in bias_gen has to reach vbn of about 0.75 V at vctrl = 0.325 V, ss_hot.
+## Holding DN turned the bias amplifier off
+Symptom: with both pumps held DN and vctrl forced, vbp rose to 1.10 V, vbn fell to 0.35 V and the ring stopped at every vctrl tried (tt).
+Cause: pump 2 sources 0.7 I_D into vbp, more than the vbp replica sinks, so vbp ran to vdd. The amplifier's tail is biased from vbp, so it turned off and vbn was no longer held.
+Fix: an upper vbp clamp in bias_gen that sinks the surplus once vbp is above vctrl by about a tenth of the load overdrive.
+
+## Proportional vbp clamp conducted in lock
+Symptom: at ff_hot with vctrl at the 1.0 GHz point and the pumps idle, the two clamps carried 9 uA against each other, a tenth of the vbp replica's current.
+Cause: each clamp mirrored the surplus of a current comparison through a diode. Off, the comparison node sat 0.2 V from its rail, where a minimum-length diode at ff_hot still conducts, and the output repeated it 50 to 80 times.
+Fix: the comparison node drives two inverters, which switch a current source of about I_D onto vbp. The switches are at full gate drive off in lock, and the clamps now leak nanoamps there.
+
+## Slow clamp outputs rang against C2
+Symptom: with 1 um output devices the clamped vbp oscillated with a 20 ns period during a held pump, and the ring's swing dipped below 0.35 V in the divchain run (tt).
+Cause: the large output gates put a pole near the loop's crossover on C2.
+Fix: the switched clamps, whose comparators use 0.5 um mirrors. The ripple on vbp is 31 to 37 mV peak to peak at vctrl = 0.6 V, tt.
+
+## Armed floor leaked 47 nA from vctrl
+Symptom: the floor deck gave 47.6 nA from vctrl at ff_hot.
+Cause: the pull-down mirrors stay on, because the floor's reference stays on, and two stacked minimum-length switches at 0 V gate still leak a few nanoamps a micron when hot.
+Fix: the node between the top switch and its mirror is pulled to vdd while off, so the top switch sits at a negative Vgs. The ceiling pull-up is built the same way with its middle node at vss. bias_gen now draws 0.31 nA from vctrl at ff_hot.
+
+## Delay of fb read as miscounts
+Symptom: the divchain run at tt counted 40 and 38 ring cycles in two fb periods with no prescaler cycle other than 4 or 5 ring cycles long.
+Cause: ring edges were counted between fb edges, but fb lags the ring edge that made it by the prescaler, the converter and the counters, about 0.5 ns, and that delay changes by a good part of a ring cycle as the ring sweeps to 2 GHz.
+Fix: each fb is traced back to the prescaler edge before it and that to the ring edge before it, and the ring is counted between those.
+
+## Level-shift converter stuck low at ss_cold
+Symptom: the first converter with NMOS followers in front of the PMOS stage gave no output edge at ss_cold, from either 0.35 V or 0.62 V of input swing.
+Cause: 4 um PMOS at the followers' levels drove a 1 um NMOS mirror diode so hard that the mirror's PMOS input went to triode and the mirror always won.
+Fix: 1.5 um PMOS into a 2 um diode, wider followers and sinks at a quarter of the unit tail.
+
+## Range floor spans the whole allowed band (not fixed)
+Symptom: the lowest ring frequency held by the floor with DN held is 265 MHz at ss_cold and 617 MHz at ff_hot (divchain), so ss_cold misses 300 MHz and the corners leave no margin inside 300 to 700 MHz.
+Cause: the reference is (vdd - Vgs) / R, which is lowest at 1.08 V and slow cold and highest at 1.32 V and fast hot, the same way the ring's frequency at a given current moves.
+Fix: none yet. A Vgs / R reference, whose current rises at the slow corners, is the next step.
+
+## run rises before the bias has settled (not fixed)
+Symptom: with the divider released at pd release, run rose 70 ns after it at tt, while the bias generator settled only at 77.7 ns (startup).
+Cause: the prescaler now runs on vbn and vbp and oscillates on its own as soon as its tails conduct, before the ring starts from its power-down state, so div_clk clocks the divider's reset synchronizer early.
+Fix: none yet. The detector is freed during the last part of start-up, which the wake run has to show is harmless, or run must also wait for the start-up latch.

@@ -25,11 +25,14 @@ xapos amir rep asrc asrc sg13_lv_pmos w=96u l=0.13u ng=24
 * mirror scaled from the unit tail so that amir tracks vbn
 xamird amir amir vss vss sg13_lv_nmos w=2.2u l=0.5u
 
-* vbp replica, half unit, loads tied to its own output
-xptail ptail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-xpin vbp vdd ptail vss sg13_lv_nmos w=4u l=0.13u ng=2
-xpdiode vbp vbp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
-xpctrl vbp vbp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
+* vbp replica, a quarter unit, loads tied to its own output
+* Its 1/(b gm) is the loop resistor. Pump 2 acts on the ring through vbp alone, which
+* moves the frequency only about 0.4 times as much as vctrl does, so b = 1/4 rather than
+* 1/2 brings zeta back to 1.0 without a larger pump 2.
+xptail ptail vbn vss vss sg13_lv_nmos w=2u l=0.5u
+xpin vbp vdd ptail vss sg13_lv_nmos w=2u l=0.13u
+xpdiode vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xpctrl vbp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 
 * vbl replica, a quarter unit: it only drives gates and nothing pumps it
 xltail ltail vbn vss vss sg13_lv_nmos w=2u l=0.5u

@@ -49,26 +49,26 @@ xu1db u1dummy u1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1da d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1db d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 
-* pump 2 into vbp, y = 3.2 times pump 1, two-segment tails and the same switch density
-xup2t1 u2t1 vbn u2t2 vss sg13_lv_nmos w=11.2u l=0.5u ng=4
-xup2t2 u2t2 vbn vss vss sg13_lv_nmos w=11.2u l=0.5u ng=4
-xup2 vbp upp u2t1 vss sg13_lv_nmos w=2.35u l=0.13u ng=2
-xup2b u2dummy upn u2t1 vss sg13_lv_nmos w=2.35u l=0.13u ng=2
+* pump 2 into vbp, y = 4.0 times pump 1, two-segment tails and the same switch density
+xup2t1 u2t1 vbn u2t2 vss sg13_lv_nmos w=14.3u l=0.5u ng=4
+xup2t2 u2t2 vbn vss vss sg13_lv_nmos w=14.3u l=0.5u ng=4
+xup2 vbp upp u2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+xup2b u2dummy upn u2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 
-xdn2t1 d2t1 vbn d2t2 vss sg13_lv_nmos w=11.2u l=0.5u ng=4
-xdn2t2 d2t2 vbn vss vss sg13_lv_nmos w=11.2u l=0.5u ng=4
-xdn2 mir2 dnp d2t1 vss sg13_lv_nmos w=2.35u l=0.13u ng=2
-xdn2b d2dummy dnn d2t1 vss sg13_lv_nmos w=2.35u l=0.13u ng=2
+xdn2t1 d2t1 vbn d2t2 vss sg13_lv_nmos w=14.3u l=0.5u ng=4
+xdn2t2 d2t2 vbn vss vss sg13_lv_nmos w=14.3u l=0.5u ng=4
+xdn2 mir2 dnp d2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
+xdn2b d2dummy dnn d2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 
-xm2diode mir2 mir2 vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
-xm2ctrl mir2 mir2 vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
-xo2diode vbp mir2 vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
-xo2ctrl vbp mir2 vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
+xm2diode mir2 mir2 vdd vdd sg13_lv_pmos w=9.2u l=0.3u ng=4
+xm2ctrl mir2 mir2 vdd vdd sg13_lv_pmos w=9.2u l=0.3u ng=4
+xo2diode vbp mir2 vdd vdd sg13_lv_pmos w=9.2u l=0.3u ng=4
+xo2ctrl vbp mir2 vdd vdd sg13_lv_pmos w=9.2u l=0.3u ng=4
 
-xu2da u2dummy u2dummy vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
-xu2db u2dummy u2dummy vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
-xd2da d2dummy d2dummy vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
-xd2db d2dummy d2dummy vdd vdd sg13_lv_pmos w=7.2u l=0.3u ng=4
+xu2da u2dummy u2dummy vdd vdd sg13_lv_pmos w=9.2u l=0.3u ng=4
+xu2db u2dummy u2dummy vdd vdd sg13_lv_pmos w=9.2u l=0.3u ng=4
+xd2da d2dummy d2dummy vdd vdd sg13_lv_pmos w=9.2u l=0.3u ng=4
+xd2db d2dummy d2dummy vdd vdd sg13_lv_pmos w=9.2u l=0.3u ng=4
 
 * loop capacitor C1: 29.4 pF in four plates at the 70 um limit, bottom plates on vdd.
 * C1 is held at the 20,000 um2 area budget, so x trims the bandwidth and y the damping.
@@ -77,8 +77,8 @@ xc1b vctrl vdd cap_cmim w=70u l=70u
 xc1c vctrl vdd cap_cmim w=70u l=70u
 xc1d vctrl vdd cap_cmim w=70u l=70u
 
-* C2 on vbp: 5.4 pF puts the pole with the 1.6 kohm vbp replica near 8 omega_n
-xc2 vbp vdd cap_cmim w=60u l=60u
+* C2 on vbp: 2.7 pF puts the pole with the 3.3 kohm vbp replica near 8 omega_n
+xc2 vbp vdd cap_cmim w=42.4u l=42.4u
 
 * power-down clamp of vctrl
 xclamp vctrl pdb vdd vdd sg13_lv_pmos w=4u l=0.13u

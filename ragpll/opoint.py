@@ -12,6 +12,7 @@ from ragpll import record, spice
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
 import hold  # noqa: E402
+import wholeloop  # noqa: E402
 
 M = 40
 F_REF = 25e6
@@ -57,7 +58,42 @@ def tuning(corner, folder):
     fine = hold.tuning_points(header, netlist, folder / "fine", vdd, points, vbn + 0.02)
     kvco = (fine[2, 1] - fine[0, 1]) / (points[2] - points[0])
     vctrl = float(np.interp(F_TARGET, fine[::-1, 1], points[::-1]))
-    return vctrl, abs(kvco), (low, high)
+    bias = [vctrl] + [float(np.interp(F_TARGET, fine[::-1, 1], fine[::-1, j])) for j in (2, 3, 4)]
+    return bias, abs(kvco), (low, high)
+
+
+def proportional_gain(corner, folder, bias):
+    """Ring frequency per ampere into vbp with vctrl held, which is pump 2's path.
+
+    Pump 2 moves vbp alone, and the ring's frequency follows vbp less steeply than vctrl,
+    which moves vbn and vbp together, so the loop resistor is not 1/(b gm) times K_vco."""
+    header, netlist = corner_inputs(corner, folder)
+    vdd = spice.CORNERS[corner]["vdd"]
+    step, current = 60e-9, 2e-6
+    deck = wholeloop.preamble("proportional gain", header, netlist)
+    deck += wholeloop.top(40, "vrst rst_src 0 0", "vref ref_src 0 0")
+    deck += f"""vset vset 0 {bias[0]:.5f}
+rset vset xtop.vctrl 1
+iinject 0 xtop.vbp pwl(0 {-current:.3e} {step:.4e} {-current:.3e} {step + 1e-9:.4e} {current:.3e})
+{hold.bias_start(*bias[1:])}
+.ic v(xtop.p0)={vdd} v(xtop.n0)=0.5
+.control
+save v(xtop.p0) v(xtop.n0)
+tran 5p {2 * step:.4e} 0 10p
+let diff = v(xtop.p0) - v(xtop.n0)
+"""
+    for k in range(2):
+        begin, end = k * step + 30e-9, (k + 1) * step
+        deck += f"""meas tran ta{k} when diff=0.1 rise=1 from={begin:.4e} to={end:.4e}
+meas tran tb{k} when diff=0.1 rise=21 from={begin:.4e} to={end:.4e}
+let f{k} = 20 / (tb{k} - ta{k})
+echo "f{k} = $&f{k}"
+"""
+    deck += ".endc\n.end\n"
+    fig = spice.figures(spice.run(deck, folder / "proportional", "proportional"))
+    if not ("f0" in fig and "f1" in fig):
+        raise SystemExit(f"proportional-gain deck gave no frequency at {corner}")
+    return abs(fig["f1"] - fig["f0"]) / (2 * current)
 
 
 def pumps(corner, folder, vctrl):
@@ -110,14 +146,17 @@ echo "r_vbp_ohm = $&r_vbp"
 
 def one(corner):
     folder = spice.ROOT / "build" / "runs" / f"opoint_{corner}"
-    vctrl, kvco, window = tuning(corner, folder)
+    bias, kvco, window = tuning(corner, folder)
+    vctrl = bias[0]
+    kprop = proportional_gain(corner, folder, bias)
     icp1, icp2, itail, r_vbp = pumps(corner, folder, vctrl)
     c1 = capacitance("cp", "vctrl", corner)
     c2 = capacitance("cp", "vbp", corner)
     omega_ref = 2 * math.pi * F_REF
     omega_n = math.sqrt(icp1 * 2 * math.pi * kvco / (2 * math.pi * M * c1))
     y = icp2 / icp1
-    zeta = y * r_vbp * c1 * omega_n / 2
+    # pump 2 acts as a resistor of y kprop / kvco in series with C1
+    zeta = y * kprop / kvco * c1 * omega_n / 2
     gardner = (math.sqrt(zeta ** 2 + 1) - zeta) / math.pi
     return [
         f"[{corner}]",
@@ -129,6 +168,8 @@ def one(corner):
         f"x = {icp1 / itail:.4f}",
         f"y = {y:.3f}",
         f"R_vbp_ohm = {r_vbp:.0f}",
+        f"K_prop_MHz_per_uA = {kprop / 1e12:.3f}",
+        f"vbp_path_gain = {kprop / (r_vbp * kvco):.3f}",
         f"C1_pF = {c1 * 1e12:.2f}",
         f"omega_n_over_omega_ref = 1/{omega_ref / omega_n:.2f}",
         f"zeta = {zeta:.3f}",
@@ -147,7 +188,9 @@ def main():
         f"# commit {record.commit()}, schematic; written by ragpll/opoint.py (make runs)",
         "# K_vco is the slope of the loaded top's tuning curve over 30 mV around 1.0 GHz (hold's",
         "# stepped open-loop run), I_D the bias replica's tail current and I_CP pump 1's UP",
-        "# current at that vctrl; C1 is cap_cmim at the corner's area density.",
+        "# current at that vctrl; C1 is cap_cmim at the corner's area density. K_prop is the",
+        "# ring's frequency per current into vbp with vctrl held, so pump 2 acts as a resistor",
+        "# of y K_prop / K_vco, and vbp_path_gain = K_prop / (R_vbp K_vco).",
     ]
     # two corners at a time, one ngspice process each
     with ThreadPoolExecutor(max_workers=2) as pool:

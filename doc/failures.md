@@ -197,3 +197,8 @@ Fix: none yet. A Vgs / R reference, whose current rises at the slow corners, is 
 Symptom: with the divider released at pd release, run rose 70 ns after it at tt, while the bias generator settled only at 77.7 ns (startup).
 Cause: the prescaler now runs on vbn and vbp and oscillates on its own as soon as its tails conduct, before the ring starts from its power-down state, so div_clk clocks the divider's reset synchronizer early.
 Fix: none yet. The detector is freed during the last part of start-up, which the wake run has to show is harmless, or run must also wait for the start-up latch.
+
+## Loop rang after the retune to zeta = 1.0
+Symptom: with x = 0.22 and y = 3.2 the R3 run gave 1/11.95 and zeta = 1.00 at tt, but hold at tt overshot to 1015 MHz, undershot to 991 MHz and settled in 0.76 us, and the transistor wake rang at about 2.5 MHz for 2 us before it locked.
+Cause: the R3 run took the loop resistor as 1/(b gm) times K_vco. Pump 2 only moves vbp, and the ring's frequency follows vbp alone 0.46 times as steeply as it follows vctrl, which moves vbn and vbp together (2660 against 5840 MHz/V at the 1.0 GHz point, tt), so the real zeta was near 0.46.
+Fix: the vbp replica is a quarter unit instead of a half, which doubles its resistance, C2 is halved to keep its pole near 8 omega_n, and y is 3.45. hold at tt then settled in 0.32 us with 4 ps of phase error. The R3 run now measures the ring's frequency per current into vbp and takes zeta from it.

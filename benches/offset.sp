@@ -1,96 +1,142 @@
 * offset: phase offset of zero net charge on C1, pfd and cp at lock
-.option method=gear reltol=1e-4
+.param vlock=0.579
+.param skewa=0 skewb=60p skewc=120p
+.csparam skewa={skewa} skewb={skewb} skewc={skewc}
 
-vdd vdd 0 {vdd}
+* At the default trtol the runt UP and DN pulses come out a few picoseconds off a run
+* at a 20 ps maximum step, so the step control is tightened. Gmin stepping always fails
+* here and costs seconds before source stepping finds the same operating point.
+.option trtol=1 gminsteps=0
+
+vsupply vdd 0 {vdd}
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
 * vctrl held at the 1.0 GHz point of tt through 1 ohm, so that the source current
-* is the pump-1 current into C1
-.param vlock=0.579
+* is the net current into C1
 vhold hold 0 {vlock}
 rhold hold vctrl 1
 xbias vdd 0 pd vctrl vbn vbp vbl bias_gen
 
-* ref and fb through the divider's 1 kohm with 50 ps edges: fb 20 ps early for ten
-* reference periods, then 20 ps late for ten
-vref refsrc 0 pwl(0 0
-+ 60.000n 0 60.050n {vdd} 80.000n {vdd} 80.050n 0
-+ 100.000n 0 100.050n {vdd} 120.000n {vdd} 120.050n 0
-+ 140.000n 0 140.050n {vdd} 160.000n {vdd} 160.050n 0
-+ 180.000n 0 180.050n {vdd} 200.000n {vdd} 200.050n 0
-+ 220.000n 0 220.050n {vdd} 240.000n {vdd} 240.050n 0
-+ 260.000n 0 260.050n {vdd} 280.000n {vdd} 280.050n 0
-+ 300.000n 0 300.050n {vdd} 320.000n {vdd} 320.050n 0
-+ 340.000n 0 340.050n {vdd} 360.000n {vdd} 360.050n 0
-+ 380.000n 0 380.050n {vdd} 400.000n {vdd} 400.050n 0
-+ 420.000n 0 420.050n {vdd} 440.000n {vdd} 440.050n 0
-+ 460.000n 0 460.050n {vdd} 480.000n {vdd} 480.050n 0
-+ 500.000n 0 500.050n {vdd} 520.000n {vdd} 520.050n 0
-+ 540.000n 0 540.050n {vdd} 560.000n {vdd} 560.050n 0
-+ 580.000n 0 580.050n {vdd} 600.000n {vdd} 600.050n 0
-+ 620.000n 0 620.050n {vdd} 640.000n {vdd} 640.050n 0
-+ 660.000n 0 660.050n {vdd} 680.000n {vdd} 680.050n 0
-+ 700.000n 0 700.050n {vdd} 720.000n {vdd} 720.050n 0
-+ 740.000n 0 740.050n {vdd} 760.000n {vdd} 760.050n 0
-+ 780.000n 0 780.050n {vdd} 800.000n {vdd} 800.050n 0
-+ 820.000n 0 820.050n {vdd} 840.000n {vdd} 840.050n 0)
+* ref and fb at 25 MHz with 50 ps edges through the divider's 1 kohm
+* fb trails ref by skewa for four periods, then by skewb and skewc for two each. The
+* source changes over while every copy of fb is low, so each edge stays a plain ramp.
+vref refsrc 0 pulse(0 {vdd} 5n 50p 50p 19.95n 40n)
 rref refsrc ref 1k
-vfb fbsrc 0 pwl(0 0
-+ 59.980n 0 60.030n {vdd} 79.980n {vdd} 80.030n 0
-+ 99.980n 0 100.030n {vdd} 119.980n {vdd} 120.030n 0
-+ 139.980n 0 140.030n {vdd} 159.980n {vdd} 160.030n 0
-+ 179.980n 0 180.030n {vdd} 199.980n {vdd} 200.030n 0
-+ 219.980n 0 220.030n {vdd} 239.980n {vdd} 240.030n 0
-+ 259.980n 0 260.030n {vdd} 279.980n {vdd} 280.030n 0
-+ 299.980n 0 300.030n {vdd} 319.980n {vdd} 320.030n 0
-+ 339.980n 0 340.030n {vdd} 359.980n {vdd} 360.030n 0
-+ 379.980n 0 380.030n {vdd} 399.980n {vdd} 400.030n 0
-+ 419.980n 0 420.030n {vdd} 439.980n {vdd} 440.030n 0
-+ 460.020n 0 460.070n {vdd} 480.020n {vdd} 480.070n 0
-+ 500.020n 0 500.070n {vdd} 520.020n {vdd} 520.070n 0
-+ 540.020n 0 540.070n {vdd} 560.020n {vdd} 560.070n 0
-+ 580.020n 0 580.070n {vdd} 600.020n {vdd} 600.070n 0
-+ 620.020n 0 620.070n {vdd} 640.020n {vdd} 640.070n 0
-+ 660.020n 0 660.070n {vdd} 680.020n {vdd} 680.070n 0
-+ 700.020n 0 700.070n {vdd} 720.020n {vdd} 720.070n 0
-+ 740.020n 0 740.070n {vdd} 760.020n {vdd} 760.070n 0
-+ 780.020n 0 780.070n {vdd} 800.020n {vdd} 800.070n 0
-+ 820.020n 0 820.070n {vdd} 840.020n {vdd} 840.070n 0)
+vfba fba 0 pulse(0 {vdd} {5n + skewa} 50p 50p 19.95n 40n)
+vfbb fbb 0 pulse(0 {vdd} {5n + skewb} 50p 50p 19.95n 40n)
+vfbc fbc 0 pulse(0 {vdd} {5n + skewc} 50p 50p 19.95n 40n)
+bfb fbsrc 0 v = time < 160n ? v(fba) : time < 240n ? v(fbb) : v(fbc)
 rfb fbsrc fb 1k
 
 * run rises before the first edge, so the detector starts cleared
-vrun runsrc 0 pwl(0 0 30n 0 30.05n {vdd})
+vrun runsrc 0 pwl(0 0 1n 0 1.05n {vdd})
 rrun runsrc run 1k
 
 xpfd vdd 0 vbn vbl run ref fb upp upn dnp dnn pfd
 xpump vdd 0 pd vbn upp upn dnp dnn vctrl vbp cp
 
 * wire loads of the top level
+cwref ref 0 10f
+cwfb fb 0 10f
+cwrun run 0 10f
 cwupp upp 0 5f
 cwupn upn 0 5f
 cwdnp dnp 0 5f
 cwdnn dnn 0 5f
+cwvbn vbn 0 30f
+cwvbp vbp 0 20f
+cwvbl vbl 0 20f
 
-* The bias nets start near their values at the 1.0 GHz point, because the self-biased
-* loop also has a zero-current operating point. The DN mirror only passes the
-* average of its short input pulses, with a time constant near 110 ns in lock, so its
-* gate starts near its locked level and each block is read over its last three periods.
-.ic v(vbn)=0.54 v(vbp)={vlock} v(vbl)={vlock} v(xpump.mir1)=0.92
+* ring load on vbn and vbp, inputs parked at CML levels
+xring0 vdd 0 vbn vbp vdd hold ring0p ring0n delay_cell
+xring1 vdd 0 vbn vbp hold vdd ring1p ring1n delay_cell
+xring2 vdd 0 vbn vbp vdd hold ring2p ring2n delay_cell
+xring3 vdd 0 vbn vbp hold vdd ring3p ring3n delay_cell
+
+* prescaler and converter load: four unit tails on vbn, four units of load gates on vbl
+xtail0 0 vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
+xtail1 0 vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
+xtail2 0 vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
+xtail3 0 vbn 0 0 sg13_lv_nmos w=8u l=0.5u ng=4
+xload0 vdd vbl vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8
+xload1 vdd vbl vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8
+xload2 vdd vbl vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8
+xload3 vdd vbl vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8
+
+* handed-off start
+* The self-biased loop also has a zero-current operating point and the start-up latch
+* its reset state, so the operating point is steered to the running one. The DN mirror
+* gate only moves with the short DN pulses, so it starts near its locked level.
+.nodeset v(vbn)=0.54 v(vbp)={vlock} v(vbl)={vlock}
+.nodeset v(xbias.xcore.started)={vdd} v(xbias.xcore.stb)=0 v(xbias.xcore.en)=0
+.ic v(xpump.mir1)=0.912
 
 .control
-save i(vhold)
-tran 2p 860n 0 20p
+save i(vhold) v(upp) v(upn) v(dnp) v(dnn)
+tran 2n 320n
 
-* charge into C1 over the last three periods of each block
-meas tran q0 integ i(vhold) from=335.0n to=455.0n
-meas tran q1 integ i(vhold) from=735.0n to=855.0n
-let slope = (q1 - q0) / 40e-12
-let offset_ps = 1e12 * (-20e-12 - q0 / slope)
-let slope_fc_per_ps = slope * 1e15 * 1e-12 / 3
+* net charge into C1 over the last two periods of each block
+meas tran qa1 integ i(vhold) from=80n to=120n
+meas tran qa2 integ i(vhold) from=120n to=160n
+meas tran qb1 integ i(vhold) from=160n to=200n
+meas tran qb2 integ i(vhold) from=200n to=240n
+meas tran qc1 integ i(vhold) from=240n to=280n
+meas tran qc2 integ i(vhold) from=280n to=320n
+
+* UP and DN pulse widths at the switch pairs' crossings, last period of each block
+meas tran upa1 when v(upp)=v(upn) rise=1 from=120n to=160n
+meas tran upa0 when v(upp)=v(upn) fall=1 from=120n to=160n
+meas tran dna1 when v(dnp)=v(dnn) rise=1 from=120n to=160n
+meas tran dna0 when v(dnp)=v(dnn) fall=1 from=120n to=160n
+meas tran upb1 when v(upp)=v(upn) rise=1 from=200n to=240n
+meas tran upb0 when v(upp)=v(upn) fall=1 from=200n to=240n
+meas tran dnb1 when v(dnp)=v(dnn) rise=1 from=200n to=240n
+meas tran dnb0 when v(dnp)=v(dnn) fall=1 from=200n to=240n
+meas tran upc1 when v(upp)=v(upn) rise=1 from=280n to=320n
+meas tran upc0 when v(upp)=v(upn) fall=1 from=280n to=320n
+meas tran dnc1 when v(dnp)=v(dnn) rise=1 from=280n to=320n
+meas tran dnc0 when v(dnp)=v(dnn) fall=1 from=280n to=320n
+
+* Each block is read as its settled limit. The DN mirror closes about two thirds of
+* its remaining error every period (0.29 to 0.34 left over at tt), so the last step is
+* extended by half its size.
+let ya = 1e15 * (qa2 + (qa2 - qa1) / 2)
+let yb = 1e15 * (qb2 + (qb2 - qb1) / 2)
+let yc = 1e15 * (qc2 + (qc2 - qc1) / 2)
+let wa = 1e12 * (dna0 - dna1 - upa0 + upa1)
+let wb = 1e12 * (dnb0 - dnb1 - upb0 + upb1)
+let wc = 1e12 * (dnc0 - dnc1 - upc0 + upc1)
+let sa = 1e12 * skewa
+let sb = 1e12 * skewb
+let sc = 1e12 * skewc
+
+* zero crossings by inverse quadratic interpolation over the three skews
+let offset_ps = sa * yb * yc / ((ya - yb) * (ya - yc)) + sb * ya * yc / ((yb - ya) * (yb - yc)) + sc * ya * yb / ((yc - ya) * (yc - yb))
+let detector_ps = sa * wb * wc / ((wa - wb) * (wa - wc)) + sb * wa * wc / ((wb - wa) * (wb - wc)) + sc * wa * wb / ((wc - wa) * (wc - wb))
+let pump_ps = offset_ps - detector_ps
+let slope_fc_per_ps = (ya - yc) / (sc - sa)
+let overlap_ps = 1e12 * (upb0 - upb1)
+
+* largest extension in picoseconds of skew
+* Two periods after a 60 ps step the extension is near 3 ps, and above 5 ps the
+* mirror is too far from its settled state for the extension to hold.
+let settle_ps = abs(qa2 - qa1)
+if abs(qb2 - qb1) > settle_ps
+  let settle_ps = abs(qb2 - qb1)
+end
+if abs(qc2 - qc1) > settle_ps
+  let settle_ps = abs(qc2 - qc1)
+end
+let settle_ps = 1e15 * settle_ps / 2 / slope_fc_per_ps
+
+echo "settle_ps = $&settle_ps"
 echo "slope_fc_per_ps = $&slope_fc_per_ps"
-if slope < 0
+echo "overlap_ps = $&overlap_ps"
+if (ya > yb) & (yb > yc) & (wa > wb) & (wb > wc) & (settle_ps < 5)
   echo "offset_ps = $&offset_ps"
+  echo "detector_ps = $&detector_ps"
+  echo "pump_ps = $&pump_ps"
 end
 .endc
 .end

@@ -1,12 +1,11 @@
 * offset: phase offset of zero net charge on C1, pfd and cp at lock
-.param vlock=0.579
+.param vlock=0.579 mirstart=0.912
 .param skewa=0 skewb=60p skewc=120p
-.csparam skewa={skewa} skewb={skewb} skewc={skewc}
+.csparam skewa={skewa} skewb={skewb} skewc={skewc} mirstart={mirstart}
 
 * At the default trtol the runt UP and DN pulses come out a few picoseconds off a run
-* at a 20 ps maximum step, so the step control is tightened. Gmin stepping always fails
-* here and costs seconds before source stepping finds the same operating point.
-.option trtol=1 gminsteps=0
+* at a 20 ps maximum step, so the step control is tightened.
+.option trtol=1
 
 vsupply vdd 0 {vdd}
 vpd pdsrc 0 0
@@ -66,14 +65,16 @@ xload3 vdd vbl vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8
 
 * handed-off start
 * The self-biased loop also has a zero-current operating point and the start-up latch
-* its reset state, so the operating point is steered to the running one. The DN mirror
-* gate only moves with the short DN pulses, so it starts near its locked level.
-.nodeset v(vbn)=0.54 v(vbp)={vlock} v(vbl)={vlock}
+* its reset state, so the bias nets start near the running point and the latch is
+* steered to its handed-off state. With nodesets alone the operating point failed on
+* 9 of 50 mismatch samples and fell back to a transient one, which drops every .ic.
+* The DN mirror gate only moves with the short DN pulses, so it starts near its locked
+* level, and a run whose mirror did not start there prints no offset.
+.ic v(vbn)=0.54 v(vbp)={vlock} v(vbl)={vlock} v(xpump.mir1)={mirstart}
 .nodeset v(xbias.xcore.started)={vdd} v(xbias.xcore.stb)=0 v(xbias.xcore.en)=0
-.ic v(xpump.mir1)=0.912
 
 .control
-save i(vhold) v(upp) v(upn) v(dnp) v(dnn)
+save i(vhold) v(upp) v(upn) v(dnp) v(dnn) v(xpump.mir1)
 tran 2n 320n
 
 * net charge into C1 over the last two periods of each block
@@ -112,28 +113,34 @@ let sb = 1e12 * skewb
 let sc = 1e12 * skewc
 
 * zero crossings by inverse quadratic interpolation over the three skews
+* detector_ps is the skew at which UP and DN are equally wide at the switch pairs, so
+* pump_ps holds what the pumps add, switch and mirror mismatch included. input_ps is
+* the fb path's delay to its switch crossing less the ref path's.
 let offset_ps = sa * yb * yc / ((ya - yb) * (ya - yc)) + sb * ya * yc / ((yb - ya) * (yb - yc)) + sc * ya * yb / ((yc - ya) * (yc - yb))
 let detector_ps = sa * wb * wc / ((wa - wb) * (wa - wc)) + sb * wa * wc / ((wb - wa) * (wb - wc)) + sc * wa * wb / ((wc - wa) * (wc - wb))
 let pump_ps = offset_ps - detector_ps
 let slope_fc_per_ps = (ya - yc) / (sc - sa)
 let overlap_ps = 1e12 * (upb0 - upb1)
+let input_ps = 1e12 * (dnb1 - upb1) - sb
 
 * largest extension in picoseconds of skew
 * Two periods after a 60 ps step the extension is near 3 ps, and above 5 ps the
 * mirror is too far from its settled state for the extension to hold.
 let settle_ps = abs(qa2 - qa1)
-if abs(qb2 - qb1) > settle_ps
+if abs(qb2 - qb1) gt settle_ps
   let settle_ps = abs(qb2 - qb1)
 end
-if abs(qc2 - qc1) > settle_ps
+if abs(qc2 - qc1) gt settle_ps
   let settle_ps = abs(qc2 - qc1)
 end
-let settle_ps = 1e15 * settle_ps / 2 / slope_fc_per_ps
+let settle_ps = 1e15 * settle_ps / 2 / abs(slope_fc_per_ps)
+let started = abs(v(xpump.mir1)[0] - mirstart) lt 1e-3
 
 echo "settle_ps = $&settle_ps"
 echo "slope_fc_per_ps = $&slope_fc_per_ps"
 echo "overlap_ps = $&overlap_ps"
-if (ya > yb) & (yb > yc) & (wa > wb) & (wb > wc) & (settle_ps < 5)
+echo "input_ps = $&input_ps"
+if started & (ya gt yb) & (yb gt yc) & (wa gt wb) & (wb gt wc) & (settle_ps lt 5)
   echo "offset_ps = $&offset_ps"
   echo "detector_ps = $&detector_ps"
   echo "pump_ps = $&pump_ps"

@@ -197,3 +197,23 @@ Fix: none yet. A Vgs / R reference, whose current rises at the slow corners, is 
 Symptom: with the divider released at pd release, run rose 70 ns after it at tt, while the bias generator settled only at 77.7 ns (startup).
 Cause: the prescaler now runs on vbn and vbp and oscillates on its own as soon as its tails conduct, before the ring starts from its power-down state, so div_clk clocks the divider's reset synchronizer early.
 Fix: none yet. The detector is freed during the last part of start-up, which the wake run has to show is harmless, or run must also wait for the start-up latch.
+
+## Offset bench too slow for the mismatch run
+Symptom: the first offset bench took about 67 s a sample, near an hour of CPU for the 50 samples of its row.
+Cause: a 20 ps maximum step held the 860 ns run to 43,000 points, and each skew got ten periods because the DN mirror was taken to settle with a 110 ns time constant. It leaves about a third of its error each 40 ns period.
+Fix: eight periods at three skews, the step left to the error control (trtol=1), and each block read as its settled limit from its last two periods. A sample takes about 9 CPU seconds at tt and lands within 1.6 ps of the same run at a 20 ps maximum step (nominal devices, seeds 5 and 18).
+
+## Offset samples started from a transient operating point
+Symptom: 9 of 50 mismatch samples of the offset bench printed no offset, and their charge a period ran from -19 fC to -4 fC across the run (tt).
+Cause: with only nodesets on vbn, vbp and vbl, gmin and source stepping failed on those samples and ngspice fell back to a transient operating point, which drops every .ic, so the DN mirror gate started at 1.09 V instead of 0.91 V.
+Fix: .ic on the bias nets as well, after which every sample converged by gmin stepping, and the bench prints no offset unless the mirror gate starts at its .ic value.
+
+## Comparison in a let line never made its vector
+Symptom: once the start check was added, the offset bench printed no offset on any sample.
+Cause: ngspice's control language reads `<` in `let started = ... < 1e-3` as a redirection, so the vector was never made and the check failed.
+Fix: lt and gt in every comparison of the control section.
+
+## Detector and pump offset under mismatch (not fixed)
+Symptom: the offset bench at tt over 50 samples gives a mean of 32.3 ps and a sigma of 43.7 ps, so mean plus and minus 3 sigma spans -98.6 to 163.3 ps against 30 ps.
+Cause: the detector's UP and DN outputs are runt pulses that peak at 0.41 to 0.5 V of differential against a 0.62 V full swing, so a few millivolts of offset in the flops or in the 0.85/0.13 um pump switches move a pulse edge by tens of picoseconds. The detector's share has a sigma of 33.5 ps, mostly from the reset path (the input skew alone is 7.8 ps), and the pumps' share has a mean of 29.0 ps and a sigma of 21.4 ps. The mean comes from the DN switch draining into the mirror gate near 0.9 V while the UP switch drains into vctrl at 0.58 V. Fed with the same pulse, the pumps give 1.45 fC a period more DN, and about 0.1 fC with the DN switch drain moved down by 0.32 V in a trial copy of cp.
+Fix: none yet. Full-swing, faster detector outputs, a reset that does not race the slave's hold latch, larger pump switches and equal switch drain voltages are the candidates.

@@ -88,7 +88,7 @@ end
 def tuning_points(header, netlist, folder, vdd, points, vbn_first):
     """Rows of vctrl, frequency, vbn, vbp and vbl from the top with its detector idle and
     vctrl stepped through 1 ohm, in the order given (high-frequency end first)."""
-    step = 50e-9
+    step = 60e-9
     pwl = " ".join(f"{k * step + 0.1e-9:.4e} {v:.4f} {(k + 1) * step:.4e} {v:.4f}" for k, v in enumerate(points))
     rst = "vrst rst_src 0 0"
     deck = wholeloop.preamble("open-loop tuning points", header, netlist)
@@ -102,18 +102,19 @@ save v(xtop.p0) v(xtop.n0) v(xtop.vbn) v(xtop.vbp) v(xtop.vbl)
 tran 5p {len(points) * step:.4e} 0 10p
 let diff = v(xtop.p0) - v(xtop.n0)
 """
-    # each step waits out four time constants of the vbp replica against C2
+    # Each step waits out four time constants of the vbp replica against C2, then times
+    # one period, which fits the 25 ns left even at the window's low end at ss_cold.
     for k in range(len(points)):
         begin, end = k * step + 35e-9, (k + 1) * step
         deck += f"""let ta{k} = -1
 let tb{k} = -1
 meas tran ta{k} when diff=0.1 rise=1 from={begin:.4e} to={end:.4e}
-meas tran tb{k} when diff=0.1 rise=4 from={begin:.4e} to={end:.4e}
+meas tran tb{k} when diff=0.1 rise=2 from={begin:.4e} to={end:.4e}
 meas tran n{k} avg v(xtop.vbn) from={begin:.4e} to={end:.4e}
 meas tran p{k} avg v(xtop.vbp) from={begin:.4e} to={end:.4e}
 meas tran l{k} avg v(xtop.vbl) from={begin:.4e} to={end:.4e}
 if ta{k} > 0 & tb{k} > ta{k}
-  let f{k} = 3 / (tb{k} - ta{k})
+  let f{k} = 1 / (tb{k} - ta{k})
   echo "point{k} = {points[k]:.4f} $&f{k} $&n{k} $&p{k} $&l{k}"
 end
 """

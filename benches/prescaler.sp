@@ -60,11 +60,14 @@ cfreen freen 0 10f
 .control
 save v(p0) v(n0) v(outp) v(outn) v(freep) v(freen) v(vbn) i(vpre)
 
-* vctrl near 0.5, 1.0 and 1.7 GHz at tt
-set values = ( 0.65 0.555 0.42 )
+* vctrl set by the load swing vdd - vctrl, near 0.5, 1.0 and 1.7 GHz at tt
+set swings = ( 0.55 0.645 0.78 )
 set index = 1
+* worst speed ratio, kept in the const plot across the runs
+let ratio_min = 99
 foreach point low nominal high
-  alter vset dc = $values[$index]
+  let volts = vsupply - $swings[$index]
+  alter vset dc = $&volts
   tran 2p 135n 0 2p
 
   * input period over twenty cycles
@@ -89,6 +92,11 @@ foreach point low nominal high
     let margin = ffree * tin * 1e6
     echo "f_free_{$point}_mhz = $&ffree"
     echo "speed_ratio_{$point} = $&margin"
+    if margin < const.ratio_min
+      let const.ratio_min = margin
+    end
+  else
+    let const.ratio_min = 0
   end
 
   let vbnlevel = -1
@@ -137,6 +145,11 @@ foreach point low nominal high
   let next = $index + 1
   set index = "$&next"
   destroy all
+end
+
+* A point without a ring or free-running period gives no ratio, so none is printed.
+if const.ratio_min > 0 & const.ratio_min < 99
+  echo "speed_ratio_min = $&const.ratio_min"
 end
 
 * power-down, mc held low. The start state moves to vdd too, because a node

@@ -20,7 +20,7 @@ cload clk_out 0 50f
 .option method=gear reltol=1e-4 rshunt=1e12
 .csparam half_vdd={vdd/2}
 .control
-save v(xtop.vbn) v(xtop.vctrl) v(xtop.p0) v(xtop.n0) v(run)
+save v(xtop.vbn) v(xtop.vctrl) v(xtop.p0) v(xtop.n0) v(run) v(xtop.xbias.xcore.en) v(xtop.xbias.xcore.low)
 tran 5p 420n 0 20p
 
 * hand-off: vbn inside 2% of its value at the end, for good
@@ -35,13 +35,31 @@ meas tran t_c when v(xtop.p0)=v(xtop.n0) rise=1 from=375n
 let f_start_mhz = 8 / (t_b - t_c) / 1e6
 
 * drift of vctrl while the detector idles
-meas tran vctrl_handoff find v(xtop.vctrl) at=t_settled
+* It counts from the later of the settled bias and the start-up circuit's release (en
+* and the floor's pull-down both low). vbn settles a few nanoseconds before the floor
+* lets go, and the start-up pull-down read as drift when counted from the settled bias.
+let t_en = -1
+let t_low = -1
+meas tran t_en when v(xtop.xbias.xcore.en)=$&half_vdd fall=last
+meas tran t_low when v(xtop.xbias.xcore.low)=$&half_vdd fall=last
+let t_from = t_settled
+if t_en > t_from
+  let t_from = t_en
+end
+if t_low > t_from
+  let t_from = t_low
+end
+let released_ns = (t_from - 20n) * 1e9
+meas tran vctrl_handoff find v(xtop.vctrl) at=t_from
 meas tran vctrl_end find v(xtop.vctrl) at=420n
 let vctrl_drift_mv = (vctrl_end - vctrl_handoff) * 1e3
 
 echo "bias_ns = $&bias_ns"
 echo "f_start_mhz = $&f_start_mhz"
-echo "vctrl_drift_mv = $&vctrl_drift_mv"
+if t_en > 0 & t_low > 0 & t_from < 400n
+  echo "released_ns = $&released_ns"
+  echo "vctrl_drift_mv = $&vctrl_drift_mv"
+end
 destroy all
 
 * divider released with pd: run must rise once div_clk runs

@@ -73,10 +73,21 @@ xrefsw refr pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrref refr sref vss rppd w=0.5e-6 l=48e-6 b=1                  ; 50 kohm, about 15 uA at tt
 xsrefd sref sref vss vss sg13_lv_nmos w=2u l=1u
 
-* floor detector: a 0.4 copy of a load control device against the reference. det is
-* high while the replica carries more than about 75 uA at tt (near 450 MHz).
+* floor reference, Vsg / R of a PMOS like the loads
+* The resistor reference moves with supply and process the way the ring does, so the
+* floor spread over the whole 300 to 700 MHz band. The floor compares against the
+* current of fvr instead, the Vsg of fvd across it. That current is the difference of
+* sref's copy and fvd's, and rises at the slow and cold corners, where the ring needs
+* more current for the same frequency. fvd must keep a few microamps at ss_cold.
+xfvr vdd fvg vss rppd w=0.5e-6 l=72e-6 b=1                      ; 75 kohm, 5.5 uA at tt
+xfvd fvg fvg vdd vdd sg13_lv_pmos w=4u l=0.3u
+xfvsink fvg sref vss vss sg13_lv_nmos w=2u l=1u
+
+* floor detector: a 0.4 copy of a load control device against 2.7 times the fvr
+* current. det is high while the replica carries more than about 75 uA at tt.
 xsense det vctrl vdd vdd sg13_lv_pmos w=4u l=0.3u
-xsrefm det sref vss vss sg13_lv_nmos w=2u l=1u
+xsrefm det sref vss vss sg13_lv_nmos w=5.4u l=1u ng=2
+xfvcopy det fvg vdd vdd sg13_lv_pmos w=10.8u l=0.3u ng=4
 xdetclr det pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * 20% more reference while the floor pulls, so that it lets go a little above its

@@ -11,8 +11,8 @@ xhead src pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * level shift
 xshiftp src inp sp vss sg13_lv_nmos w=4u l=0.13u ng=2           ; small gate load on the ring
 xshiftn src inn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsinkp sp vbn vss vss sg13_lv_nmos w=2u l=0.5u                  ; unit tail / 4, sets the falling slew
-xsinkn sn vbn vss vss sg13_lv_nmos w=2u l=0.5u
+xsinkp sp vbn vss vss sg13_lv_nmos w=1.5u l=0.5u                ; 3/16 of the unit tail, sets the falling slew
+xsinkn sn vbn vss vss sg13_lv_nmos w=1.5u l=0.5u
 cwsp sp vss 1f
 cwsn sn vss 1f
 

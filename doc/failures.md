@@ -188,12 +188,28 @@ Symptom: the first converter with NMOS followers in front of the PMOS stage gave
 Cause: 4 um PMOS at the followers' levels drove a 1 um NMOS mirror diode so hard that the mirror's PMOS input went to triode and the mirror always won.
 Fix: 1.5 um PMOS into a 2 um diode, wider followers and sinks at a quarter of the unit tail.
 
-## Range floor spans the whole allowed band (not fixed)
+## Range floor spans the whole allowed band
 Symptom: the lowest ring frequency held by the floor with DN held is 265 MHz at ss_cold and 617 MHz at ff_hot (divchain), so ss_cold misses 300 MHz and the corners leave no margin inside 300 to 700 MHz.
 Cause: the reference is (vdd - Vgs) / R, which is lowest at 1.08 V and slow cold and highest at 1.32 V and fast hot, the same way the ring's frequency at a given current moves.
-Fix: none yet. A Vgs / R reference, whose current rises at the slow corners, is the next step.
+Fix: the floor detector now compares the load copy against the current of a resistor held across the Vsg of a PMOS like the loads (75 kohm, 5.5 uA at tt). That current rises at the slow and cold corners, where the ring needs more current for the same frequency. The floor is 473 MHz at tt in divchain, and 416 to 502 MHz from ss_cold to ff_hot in a shorter DN-hold run of the same blocks.
 
 ## run rises before the bias has settled (not fixed)
 Symptom: with the divider released at pd release, run rose 70 ns after it at tt, while the bias generator settled only at 77.7 ns (startup).
 Cause: the prescaler now runs on vbn and vbp and oscillates on its own as soon as its tails conduct, before the ring starts from its power-down state, so div_clk clocks the divider's reset synchronizer early.
 Fix: none yet. The detector is freed during the last part of start-up, which the wake run has to show is harmless, or run must also wait for the start-up latch.
+
+## Start-up drift was the floor's own pull-down
+Symptom: startup printed vctrl drifts of -6.1 to -10.0 mV with run held low (-11.3 mV at tt on the extracted core), which read as 0.5 to 0.9 uA drawn from C1 after hand-off.
+Cause: the drift was counted from the time at which vbn is within 2% of its final value. At tt that is 73.6 ns after release, while the floor's pull-down keeps its 88 uA until about 80 ns, so the last few millivolts of the start-up pull were counted as drift. A run with an ammeter on every device terminal at vctrl showed less than 1 nA net from 150 to 320 ns, and vctrl flat to 0.1 mV.
+Fix: startup counts the drift from the later of the settled bias and the start-up circuit's release (en and low both low). ff_hot now gives 0.24 mV.
+
+## Converters over their power budget
+Symptom: the cml2cmos bench drew 0.64 mW for its two converters at 1.0 GHz, tt, against 0.6 mW for both.
+Cause: each follower sink was a quarter of the unit tail, and the followers alone took half of I_D for every converter.
+Fix: sinks at 3/16 of the unit tail give 0.58 mW at tt. At an eighth the 0.35 V case stopped toggling at ss_cold.
+
+## Prescaler slower than the ring when it runs free (not fixed)
+Symptom: at tt the free-running prescaler, counted in input cycles, reached only 0.83 to 1.04 times the ring's frequency at the same vbn and vbp (prescaler bench), against at least 1.3.
+Cause: every latch output drives its own hold pair, the next latch's data pair and a gate input, all with the ring's loads of L = 0.3 um at half the current, while a ring stage drives one stage.
+Fix: none yet. Shorter loads in the latches, scaled to keep the swing, are the next step. divchain still counts exactly up to 2.56 GHz at tt.
+

@@ -2,6 +2,7 @@
 .param vmid={0.45*vdd}
 .csparam vmid={0.45*vdd}
 .csparam pump_ratio=0.22
+.csparam sweep_low={0.25*vdd} sweep_high={0.72*vdd}
 
 vsupply vdd 0 {vdd}
 vpd pd_src 0 0
@@ -49,13 +50,17 @@ xpump_dn vdd 0 0 vbn_copy low vdd vdd low dn_out dn2_out cp
 * start-up already handed off
 rdone xbias.xcore.det vdd 100k
 
-* The off tail stacks leave floating nodes in the first guess, which is singular when cold.
-.option rshunt=1e12
+* The off tail stacks leave floating nodes, which made the matrix singular when cold.
+* At 1e12 the sweeps still lost convergence deep in subthreshold at ss_cold, so the
+* shunts are 1e10 (0.1 nA/V, against 16 uA of replica current at the window's ends).
+.option rshunt=1e10
 
 .control
 save v(vctrl) v(xbias.xcore.rep) v(xbias.asrc) v(vdd) i(vup_meter) i(vdn_meter) @n.xbias.xcore.xrtail.nsg13_lv_nmos[ids]
-let span_down = vmid - 0.15
-let span_up = 1.1 - vmid
+* The sweeps stop short of the region past the bias amplifier's range, where the
+* vbp clamps switch and Newton's method lost its way at ss_cold.
+let span_down = vmid - sweep_low
+let span_up = sweep_high - vmid
 let ends = vector(2)
 let vds_min = vector(2)
 let error_max = vector(2)
@@ -63,9 +68,9 @@ let found = 0
 
 foreach half 0 1
   if $half = 0
-    dc vdown -0.05 $&span_down 0.005
+    dc vdown -0.05 $&span_down 0.0025
   else
-    dc vup -0.05 $&span_up 0.005
+    dc vup -0.05 $&span_up 0.0025
   end
 
   * window: both pump-1 currents at least 90% of x times the replica tail current
@@ -83,9 +88,17 @@ foreach half 0 1
   if ratio_start > 0.9
     meas dc edge when ratio_min=0.9 fall=1 from=0
   end
+  * The range measures see only the sweep's own points, so the edge itself, where
+  * the error is largest, is read as well.
   if edge > 0
     meas dc vds_half min tail_vds from=0 to=edge
     meas dc error_half max replica_error from=0 to=edge
+    meas dc vds_edge find tail_vds at=edge
+    meas dc error_edge find replica_error at=edge
+    if error_half >= 0
+      let vds_half = (vds_half lt vds_edge) * vds_half + (vds_half ge vds_edge) * vds_edge
+      let error_half = (error_half gt error_edge) * error_half + (error_half le error_edge) * error_edge
+    end
   end
   if error_half >= 0
     let found = found + 1

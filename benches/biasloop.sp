@@ -2,6 +2,7 @@
 .param vmid={0.45*vdd}
 .csparam vmid={0.45*vdd}
 .csparam pump_ratio=0.22
+.csparam sweep_low={0.25*vdd} sweep_high={0.72*vdd}
 
 vsupply vdd 0 {vdd}
 vpd pd_src 0 0
@@ -18,7 +19,7 @@ bctrl vctrl 0 v = {vmid} - max(v(down), 0) + max(v(up), 0)
 * own brings the cell's file into the run and loads nothing of the loop.
 xwhole vdd 0 vdd whole_vctrl whole_vbn whole_vbp whole_vbl bias_gen
 xcore vdd 0 pd vctrl vbn vbp vbl amir asrc bias_core
-xout 0 vctrl amir asrc ampout bias_output
+xout vdd 0 vctrl amir asrc ampout bias_output
 vbreak ampout vbn dc 0 ac 0
 ibreak 0 vbn dc 0 ac 0
 
@@ -60,8 +61,10 @@ xpump_dn vdd 0 0 vbn_copy low vdd vdd low dn_out dn2_out cp
 * start-up already handed off
 rdone xcore.det vdd 100k
 
-* The off tail stacks leave floating nodes in the first guess, which is singular when cold.
-.option rshunt=1e12
+* The off tail stacks leave floating nodes, which made the matrix singular when cold.
+* At 1e12 the sweeps still lost convergence deep in subthreshold at ss_cold, so the
+* shunts are 1e10 (0.1 nA/V, against 16 uA of replica current at the window's ends).
+.option rshunt=1e10
 
 * The zero-current state is also a DC solution of the self-biased loop, and from
 * plain guesses the operating point needed gmin and source stepping at every corner
@@ -78,8 +81,10 @@ bbandp 0 vbp i = {band_on} * 1m * (max({vbp_guess} - 0.05 - v(vbp), 0) - max(v(v
 
 .control
 save v(vctrl) v(vbn) v(vbp) v(ampout) i(vbreak) i(vup_meter) i(vdn_meter) i(vtail_meter)
-let span_down = vmid - 0.15
-let span_up = 1.1 - vmid
+* The sweeps stop short of the region past the bias amplifier's range, where the
+* vbp clamps switch and Newton's method lost its way at ss_cold.
+let span_down = vmid - sweep_low
+let span_up = sweep_high - vmid
 let ends = vector(2)
 let bias_n = vector(2)
 let bias_p = vector(2)

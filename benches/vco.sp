@@ -1,20 +1,22 @@
 * vco: tuning window, its end frequencies and the ceiling, with bias_gen and cp
-.option method=gear reltol=1e-4 seed=1 rshunt=1e12
+.option method=gear reltol=1e-4 seed=1 rshunt=1e10
 .param vmid={0.45*vdd}
 .csparam vmid={0.45*vdd}
+.csparam supply={vdd}
 .csparam pump_ratio=0.22
+.csparam sweep_low={0.25*vdd} sweep_high={0.72*vdd}
 .param lowic=0.6
 
 * The ring side sits at 0 V in the DC sweeps, because its operating point did not
-* converge at ss_cold, and is powered from t = 0 in the transient. The window is
-* read on a bias generator of its own.
-vdd vdd 0 dc 0 pwl(0 {vdd} 1 {vdd})
+* converge at ss_cold, and is switched on for the transients. The window is read
+* on a bias generator of its own.
+vdd vdd 0 0
 vwindow vddw 0 {vdd}
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
 * vctrl held through a source resistance; C1 is inside cp
-vset vctrlsrc 0 dc 0 pwl(0 {vmid} 1 {vmid})
+vset vctrlsrc 0 0
 rset vctrlsrc vctrl 100
 
 xbias vdd 0 pd vctrl vbn vbp vbl bias_gen
@@ -71,12 +73,13 @@ rdonew xbiasw.xcore.det vddw 100k
 * Each sweep starts at -50 mV, where vctrlw stays at vmid and a hold on the bias
 * nets fades out. From guesses alone the operating point fell into the
 * zero-current state at ss_cold, or converged only through ngspice's transient
-* fallback. The transient starts with the ring side's bias held at the values the
-* sweep found at vmid, for the same reason, and with the window side held.
+* fallback. Each transient starts from the bias that the sweep found at its
+* window end, so vbp needs no time to settle against C2 and the operating point
+* has no zero-current state to fall into.
 bholdn 0 vbnw i = 10m * (0.6 - v(vbnw)) * (max(-v(down), 0) + max(-v(up), 0)) / 0.05
 bholdp 0 vbpw i = 10m * ({vmid} - v(vbpw)) * (max(-v(down), 0) + max(-v(up), 0)) / 0.05
-.param vbn_start=0.6 vbp_start={vmid}
-.ic v(vbn)={vbn_start} v(vbp)={vbp_start} v(vbl)={vbp_start}
+.param vctrl_start={vmid} vbn_start=0.6 vbp_start={vmid} vbl_start={vmid}
+.ic v(vctrl)={vctrl_start} v(vbn)={vbn_start} v(vbp)={vbp_start} v(vbl)={vbl_start}
 
 * The ring gets a differential start, because from 0 V it can settle into
 * a common-mode lock. Prescaler in state 000.
@@ -87,14 +90,18 @@ bholdp 0 vbpw i = 10m * ({vmid} - v(vbpw)) * (max(-v(down), 0) + max(-v(up), 0))
 .ic v(xpre.m3p)={lowic} v(xpre.m3n)={vdd} v(xpre.q3p)={lowic} v(xpre.q3n)={vdd}
 
 .control
-save v(p0) v(n0) v(vbnw) v(vbpw) i(vupmeter) i(vdnmeter) i(vtailmeter)
+save v(p0) v(n0) v(vbp) v(vbnw) v(vbpw) v(vblw) i(vupmeter) i(vdnmeter) i(vtailmeter)
 
 * window: pump-1 up and down currents each at least 90% of x times the
 * replica tail current, swept outwards from mid-window
-let span_down = vmid - 0.1
-let span_up = 1.0 - vmid
+* The sweeps stop short of the region past the bias amplifier's range, where the
+* vbp clamps switch and Newton's method lost its way at ss_cold.
+let span_down = vmid - sweep_low
+let span_up = sweep_high - vmid
 let ends = vector(2)
-let start_bias = vector(2)
+let bias_n = vector(2)
+let bias_p = vector(2)
+let bias_l = vector(2)
 let found = 0
 foreach half 0 1
   if $half = 0
@@ -112,12 +119,14 @@ foreach half 0 1
     meas dc edge when ratio_min=0.9 fall=1 from=0
   end
   if edge > 0
+    meas dc vbn_edge find v(vbnw) at=edge
+    meas dc vbp_edge find v(vbpw) at=edge
+    meas dc vbl_edge find v(vblw) at=edge
+    let bias_n[$half] = vbn_edge
+    let bias_p[$half] = vbp_edge
+    let bias_l[$half] = vbl_edge
     if $half = 0
       let ends[0] = vmid - edge
-      meas dc bias_n find v(vbnw) at=0
-      meas dc bias_p find v(vbpw) at=0
-      let start_bias[0] = bias_n
-      let start_bias[1] = bias_p
     else
       let ends[1] = vmid + edge
     end
@@ -125,47 +134,60 @@ foreach half 0 1
   end
 end
 
-* One transient from mid-window: the low-frequency end, then the high-frequency
-* end, then the vctrl floor (0.1 V), where the bias amplifier has run out of range.
-* Each is read only after vbp has settled against C2, which takes about 100 ns at
-* the low end and 60 ns at the high end at ss_hot.
+* Two transients, each from the bias found at its end. The first holds the
+* high-frequency end for 30 ns and then the vctrl floor (0.1 V), where the bias
+* amplifier has run out of range and vbp needs about 45 ns to follow. The second
+* holds the low-frequency end, which is near 100 MHz at ss_cold.
 if found = 2
   let window_low_v = ends[0]
   let window_high_v = ends[1]
   echo "window_low_v = $&window_low_v"
   echo "window_high_v = $&window_high_v"
   let floor_v = 0.1
-  let start_n = start_bias[0]
-  let start_p = start_bias[1]
-  alterparam vbn_start = $&start_n
-  alterparam vbp_start = $&start_p
-  reset
-  alter vdown dc = -0.05
-  alter @vset[pwl] = [ 0 $&vmid 5n $&vmid 6n $&window_high_v 255n $&window_high_v 256n $&window_low_v 375n $&window_low_v 376n $&floor_v 455n $&floor_v ]
-  tran 5p 455n 0 10p
-
-  * Edges are rising crossings of +0.1 V in p0 - n0, so a stopped ring gives none
-  let diff = v(p0) - v(n0)
-  set starts = ( 155n 335n 425n )
-  set stops = ( 255n 375n 455n )
-  set counts = ( 6 16 16 )
-  set swings = ( swing_low_v swing_high_v swing_ceiling_v )
-  set index = 1
-  foreach figure f_low_mhz f_high_mhz ceiling_mhz
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when diff=0.1 rise=1 from=$starts[$index] to=$stops[$index]
-    meas tran t2 when diff=0.1 rise=$counts[$index] from=$starts[$index] to=$stops[$index]
-    meas tran top max v(p0) from=$starts[$index] to=$stops[$index]
-    meas tran bottom min v(p0) from=$starts[$index] to=$stops[$index]
-    if t1 > 0 & t2 > t1
-      let freq = ($counts[$index] - 1) / (t2 - t1) / 1e6
-      let swing = top - bottom
-      echo "$figure = $&freq"
-      echo "$swings[$index] = $&swing"
+  set figures = ( f_high_mhz ceiling_mhz f_low_mhz )
+  set swings = ( swing_high_v swing_ceiling_v swing_low_v )
+  set starts = ( 8n 75n 10n )
+  set stops = ( 30n 90n 90n )
+  set counts = ( 16 16 6 )
+  foreach end 0 1
+    let start_v = ends[$end]
+    let start_n = bias_n[$end]
+    let start_p = bias_p[$end]
+    let start_l = bias_l[$end]
+    alterparam vctrl_start = $&start_v
+    alterparam vbn_start = $&start_n
+    alterparam vbp_start = $&start_p
+    alterparam vbl_start = $&start_l
+    reset
+    alter vdd dc = $&supply
+    alter vset dc = $&start_v
+    alter vdown dc = -0.05
+    if $end = 0
+      alter @vset[pwl] = [ 0 $&start_v 30n $&start_v 31n $&floor_v 90n $&floor_v ]
+      tran 5p 90n 0 10p
+      set runs = ( 1 2 )
+    else
+      alter @vset[pwl] = [ 0 $&start_v 90n $&start_v ]
+      tran 10p 90n 0 20p
+      set runs = ( 3 )
     end
-    let next = $index + 1
-    set index = "$&next"
+
+    * Edges are rising crossings of +0.1 V in p0 - n0, so a stopped ring gives none
+    let diff = v(p0) - v(n0)
+    foreach index $runs
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when diff=0.1 rise=1 from=$starts[$index] to=$stops[$index]
+      meas tran t2 when diff=0.1 rise=$counts[$index] from=$starts[$index] to=$stops[$index]
+      meas tran top max v(p0) from=$starts[$index] to=$stops[$index]
+      meas tran bottom min v(p0) from=$starts[$index] to=$stops[$index]
+      if t1 > 0 & t2 > t1
+        let freq = ($counts[$index] - 1) / (t2 - t1) / 1e6
+        let swing = top - bottom
+        echo "$figures[$index] = $&freq"
+        echo "$swings[$index] = $&swing"
+      end
+    end
   end
 end
 .endc

@@ -1,9 +1,9 @@
 * bias_gen: replica bias generator with start-up
 
 * output side of the amplifier, apart so that the loop-gain bench can open it from vbn
-.subckt bias_output vss vctrl amir asrc out
-xaneg out vctrl asrc asrc sg13_lv_pmos w=96u l=0.13u ng=24
-xamiro out amir vss vss sg13_lv_nmos w=2.2u l=0.5u
+.subckt bias_output vdd vss vctrl amir asrc out
+xaneg out vctrl asrc vdd sg13_lv_pmos w=96u l=0.13u ng=24
+xamiro out amir vss vss sg13_lv_nmos w=2.0u l=0.5u
 .ends bias_output
 
 .subckt bias_core vdd vss pd vctrl vbn vbp vbl amir asrc
@@ -21,9 +21,14 @@ xrctrl rep vctrl vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
 * amplifier: the vbp-biased tail carries about 0.6 I_D, and the wide PMOS pair runs
 * in weak inversion (gm 1.15 mS at 1 GHz) so that the tail keeps 50 mV at ss_cold
 xatail asrc vbp vdd vdd sg13_lv_pmos w=14u l=0.3u ng=4
-xapos amir rep asrc asrc sg13_lv_pmos w=96u l=0.13u ng=24
-* mirror scaled from the unit tail so that amir tracks vbn
-xamird amir amir vss vss sg13_lv_nmos w=2.2u l=0.5u
+* The pair's wells sit on vdd, not on asrc. Its threshold then rises with the tail's
+* headroom, which is largest at the top of the range, and lifts the output's ceiling
+* (about vctrl + |Vtp|) by 10 to 30 mV where vbn must be highest.
+xapos amir rep asrc vdd sg13_lv_pmos w=96u l=0.13u ng=24
+* Mirror scaled a little below the unit tail, so that amir sits above vbn at mid-range
+* and the replica error leans 1 mV negative there. At the top of the range it turns
+* positive, and this keeps it within 5 mV down to vctrl = 0.336 V at ss_hot.
+xamird amir amir vss vss sg13_lv_nmos w=2.0u l=0.5u
 
 * vbp replica, half unit, loads tied to its own output
 xptail ptail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2
@@ -173,5 +178,5 @@ cwasrc asrc vss 3f
 
 .subckt bias_gen vdd vss pd vctrl vbn vbp vbl
 xcore vdd vss pd vctrl vbn vbp vbl amir asrc bias_core
-xout vss vctrl amir asrc vbn bias_output
+xout vdd vss vctrl amir asrc vbn bias_output
 .ends bias_gen

@@ -20,10 +20,13 @@ xup1t5 u1t5 vbn u1t6 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xup1t6 u1t6 vbn u1t7 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xup1t7 u1t7 vbn u1t8 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xup1t8 u1t8 vbn vss vss sg13_lv_nmos w=14.1u l=0.5u ng=4
-* switches at 42% of the unit pair's density: the pumps then leave the window at the
-* top of the frequency range just before the bias amplifier runs out of output range
-xup1 vctrl upp u1t1 vss sg13_lv_nmos w=0.85u l=0.13u
-xup1b u1dummy upn u1t1 vss sg13_lv_nmos w=0.85u l=0.13u
+* Wide switches over a 1.7 kohm poly resistor set where UP runs out of headroom at the
+* top of the range. The resistor's drop grows with pump current faster than a switch's
+* does, so the window reaches vctrl = 0.336 V at ss_hot but stops at 0.53 V at ff_hot,
+* where the bias amplifier is near the end of its output range.
+xup1 vctrl upp u1s vss sg13_lv_nmos w=4u l=0.13u ng=2
+xup1b u1dummy upn u1s vss sg13_lv_nmos w=4u l=0.13u ng=2
+xup1r u1s u1t1 vss rppd w=1e-6 l=6.5e-6 b=0
 
 xdn1t1 d1t1 vbn d1t2 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xdn1t2 d1t2 vbn d1t3 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
@@ -33,8 +36,9 @@ xdn1t5 d1t5 vbn d1t6 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xdn1t6 d1t6 vbn d1t7 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xdn1t7 d1t7 vbn d1t8 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xdn1t8 d1t8 vbn vss vss sg13_lv_nmos w=14.1u l=0.5u ng=4
-xdn1 mir1 dnp d1t1 vss sg13_lv_nmos w=0.85u l=0.13u
-xdn1b d1dummy dnn d1t1 vss sg13_lv_nmos w=0.85u l=0.13u
+xdn1 mir1 dnp d1s vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdn1b d1dummy dnn d1s vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdn1r d1s d1t1 vss rppd w=1e-6 l=6.5e-6 b=0
 
 * mirror of symmetric-load elements, 100 um2 a side for matching; L = 2 um keeps
 * the mirror node near 2 pF, so that DN settles within about 25 ns

@@ -24,10 +24,13 @@ PUMP_RATIO = 0.22
 def window(header, netlist, folder, vdd):
     """Tuning window from bias_gen and the pumps alone, as the vco bench measures it."""
     vmid = 0.45 * vdd
+    # Same sweep ends as the vco bench. Past them the vbp clamps switch, and at ss_cold
+    # the DC sweep failed there at vctrl 0.70 V.
+    sweep_low, sweep_high = 0.25 * vdd, 0.72 * vdd
     deck = f"""* tuning window
 .include {header}
 .include {netlist}
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e10
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vdown down 0 0
@@ -57,9 +60,9 @@ bholdp 0 vbp i = 10m * ({vmid:.4f} - v(vbp)) * (max(-v(down), 0) + max(-v(up), 0
 save v(vbn) i(vupmeter) i(vdnmeter) i(vtailmeter)
 foreach half 0 1
   if $half = 0
-    dc vdown -0.05 {vmid - 0.1:.4f} 0.0025
+    dc vdown -0.05 {vmid - sweep_low:.4f} 0.0025
   else
-    dc vup -0.05 {1.0 - vmid:.4f} 0.0025
+    dc vup -0.05 {sweep_high - vmid:.4f} 0.0025
   end
   let nominal = {PUMP_RATIO} * abs(i(vtailmeter))
   let ratio_up = abs(i(vupmeter)) / nominal

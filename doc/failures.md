@@ -238,3 +238,8 @@ Symptom: at tt the free-running prescaler, counted in input cycles, reached only
 Cause: every latch output drives its own hold pair, the next latch's data pair and a gate input, all with the ring's loads of L = 0.3 um at half the current, while a ring stage drives one stage.
 Fix: none yet. Shorter loads in the latches, scaled to keep the swing, are the next step. divchain still counts exactly up to 2.56 GHz at tt.
 
+
+## hold's window sweep failed at ss_cold
+Symptom: at ss_cold the hold bench stopped before its first transient, with the window sweep failing at vctrl 0.70 V on the clamp's gate node (whole signoff run on a clean clone of 4c0860a).
+Cause: hold's own window deck swept vctrl up to 1.0 V, past the bias amplifier's range, where the vbp clamp's comparator and inverters switch and the DC solution lost its way. The vco bench's copy of the same sweep already stopped at 0.72 vdd.
+Fix: hold sweeps between the vco bench's ends (0.25 and 0.72 vdd), so both find the same window, 0.306 to 0.580 V at ss_cold.

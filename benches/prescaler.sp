@@ -68,7 +68,7 @@ let ratio_min = 99
 foreach point low nominal high
   let volts = vsupply - $swings[$index]
   alter vset dc = $&volts
-  tran 2p 135n 0 2p
+  tran 5p 165n 0 10p
 
   * input period over twenty cycles
   let tin1 = -1
@@ -104,6 +104,7 @@ foreach point low nominal high
   echo "vbn_{$point} = $&vbnlevel"
 
   * worst of eight output periods, counted in input cycles
+  * Eight divide-by-5 periods at the low point end near 152 ns, hence the 165 ns run.
   foreach mode 0 1
     if $mode = 0
       set td = 12n

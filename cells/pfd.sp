@@ -5,51 +5,54 @@
 * and the slave passes that zero. Forcing the clock high rather than low means run can
 * rise at any time without making a clock edge.
 .subckt pfd_input vdd vss in runb clkp clkn
-xnorin clkn in vss vss sg13_lv_nmos w=1u l=0.13u                 ; about 6 fF on in, 6 ps behind 1 kohm
+xnorin clkn in vss vss sg13_lv_nmos w=2u l=0.13u                 ; 2 um for matching, about 12 fF on in
 xnorrun clkn runb vss vss sg13_lv_nmos w=1u l=0.13u
-xnorprun stack runb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2       ; series pair at 4x the NMOS for a balanced NOR2
-xnorpin clkn in stack vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xinvn clkp clkn vss vss sg13_lv_nmos w=1u l=0.13u
-xinvp clkp clkn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnorprun stack runb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4       ; series pair at 4x the NMOS for a balanced NOR2
+xnorpin clkn in stack vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xinvn clkp clkn vss vss sg13_lv_nmos w=2u l=0.13u
+xinvp clkp clkn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 cwclkn clkn vss 2f
 cwclkp clkp vss 2f
 .ends pfd_input
 
 * CML master-slave flip-flop with D tied high and a clear on rst
-.subckt pfd_flop vdd vss vbn vbl clkp clkn runb rst qp qn
+* The clear is a pair that steers the whole tail onto the cleared side, under the
+* master's clock pair and under the slave's hold pair. A clear device beside the hold
+* pair only split the current, so the outputs were runts. With the clock high the slave
+* clears through the master, so rst cannot end before the master has flipped.
+.subckt pfd_flop vdd vss vbn vbl clkp clkn runb rstp rstn qp qn
 
-* master at s = 1/8 (20 uA at 1.0 GHz), it only drives the slave's track pair
-xmtail mtail vbn vss vss sg13_lv_nmos w=1u l=0.5u                ; unit tail / 8
+* master at s = 1/4 (40 uA at 1.0 GHz), it sets the clear time at lock
+xmtail mtail vbn vss vss sg13_lv_nmos w=2u l=0.5u                ; unit tail / 4
+xmrstp mp rstp mtail vss sg13_lv_nmos w=2u l=0.13u
+xmrstn mclk rstn mtail vss sg13_lv_nmos w=2u l=0.13u
 * D tied high: with the clock low the tail pulls mn straight down
-xmtrack mn clkn mtail vss sg13_lv_nmos w=1u l=0.13u              ; unit pair / 8
-xmclk mhold clkp mtail vss sg13_lv_nmos w=1u l=0.13u
-xmholdp mn mp mhold vss sg13_lv_nmos w=0.5u l=0.13u              ; half width, so a 1 um clear wins
-xmholdn mp mn mhold vss sg13_lv_nmos w=0.5u l=0.13u
-xmrst mp rst mhold vss sg13_lv_nmos w=1u l=0.13u
-xmrun mp runb mhold vss sg13_lv_nmos w=1u l=0.13u
-xmdiodn mn mn vdd vdd sg13_lv_pmos w=1.25u l=0.3u               ; unit load / 8
-xmctrln mn vbl vdd vdd sg13_lv_pmos w=1.25u l=0.3u
-xmdiodp mp mp vdd vdd sg13_lv_pmos w=1.25u l=0.3u
-xmctrlp mp vbl vdd vdd sg13_lv_pmos w=1.25u l=0.3u
+xmtrack mn clkn mclk vss sg13_lv_nmos w=2u l=0.13u               ; unit pair / 4
+xmclk mhold clkp mclk vss sg13_lv_nmos w=2u l=0.13u
+xmholdp mn mp mhold vss sg13_lv_nmos w=1u l=0.13u                ; half width, so a 2 um run clear wins
+xmholdn mp mn mhold vss sg13_lv_nmos w=1u l=0.13u
+xmrun mp runb mhold vss sg13_lv_nmos w=2u l=0.13u
+xmdiodn mn mn vdd vdd sg13_lv_pmos w=2.5u l=0.3u                ; unit load / 4
+xmctrln mn vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xmdiodp mp mp vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xmctrlp mp vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 cwmn mn vss 2f
 cwmp mp vss 2f
 
-* slave at s = 3/8 (60 uA at 1.0 GHz) to drive the pump switches
-xstail stail vbn vss vss sg13_lv_nmos w=3u l=0.5u                ; unit tail x 3/8
-xsclk strack clkp stail vss sg13_lv_nmos w=3u l=0.13u            ; switches, unit pair x 3/8
-xsclkn shold clkn stail vss sg13_lv_nmos w=3u l=0.13u
-xstrackp qn mp strack vss sg13_lv_nmos w=1.5u l=0.13u            ; steers only, master swing is full
-xstrackn qp mn strack vss sg13_lv_nmos w=1.5u l=0.13u
-* as wide as the track device, so qp starts falling before the master has flipped
-xstrst qp rst strack vss sg13_lv_nmos w=1.5u l=0.13u
-xsholdp qn qp shold vss sg13_lv_nmos w=1u l=0.13u
-xsholdn qp qn shold vss sg13_lv_nmos w=1u l=0.13u
-* twice the hold device, to clear a slave that holds a one with the clock low
-xshrst qp rst shold vss sg13_lv_nmos w=2u l=0.13u
-xsdiodn qn qn vdd vdd sg13_lv_pmos w=3.75u l=0.3u                ; unit load x 3/8
-xsctrln qn vbl vdd vdd sg13_lv_pmos w=3.75u l=0.3u
-xsdiodp qp qp vdd vdd sg13_lv_pmos w=3.75u l=0.3u
-xsctrlp qp vbl vdd vdd sg13_lv_pmos w=3.75u l=0.3u
+* slave at s = 3/4 (120 uA at 1.0 GHz) to drive the pump switches
+xstail stail vbn vss vss sg13_lv_nmos w=6u l=0.5u                ; unit tail x 3/4
+xsclk strack clkp stail vss sg13_lv_nmos w=6u l=0.13u ng=2       ; switches, unit pair x 3/4
+xsclkn shold clkn stail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xstrackp qn mp strack vss sg13_lv_nmos w=3u l=0.13u ng=2         ; steers only, master swing is full
+xstrackn qp mn strack vss sg13_lv_nmos w=3u l=0.13u ng=2
+xsrstp qp rstp shold vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsrstn slatch rstn shold vss sg13_lv_nmos w=4u l=0.13u ng=2
+xsholdp qn qp slatch vss sg13_lv_nmos w=2u l=0.13u
+xsholdn qp qn slatch vss sg13_lv_nmos w=2u l=0.13u
+xsdiodn qn qn vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=2            ; unit load x 3/4
+xsctrln qn vbl vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=2
+xsdiodp qp qp vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=2
+xsctrlp qp vbl vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=2
 cwqn qn vss 5f
 cwqp qp vss 5f
 .ends pfd_flop
@@ -62,19 +65,19 @@ cwqp qp vss 5f
 
 * dn on the lower pair, s = 1/4
 xtaila taila vbn vss vss sg13_lv_nmos w=2u l=0.5u                ; unit tail / 4
-xlowpa lefta dnp taila vss sg13_lv_nmos w=1u l=0.13u             ; 1 um keeps the load on up and dn small
-xlowna righta dnn taila vss sg13_lv_nmos w=1u l=0.13u
-xtoppa rstn upp lefta vss sg13_lv_nmos w=1u l=0.13u
-xtopna rstp upn lefta vss sg13_lv_nmos w=1u l=0.13u
-xdummya rstp vdd righta vss sg13_lv_nmos w=1u l=0.13u            ; matches the upper pair's drop
+xlowpa lefta dnp taila vss sg13_lv_nmos w=1.5u l=0.13u           ; small, to keep the load on up and dn down
+xlowna righta dnn taila vss sg13_lv_nmos w=1.5u l=0.13u
+xtoppa rstn upp lefta vss sg13_lv_nmos w=1.5u l=0.13u
+xtopna rstp upn lefta vss sg13_lv_nmos w=1.5u l=0.13u
+xdummya rstp vdd righta vss sg13_lv_nmos w=1.5u l=0.13u            ; matches the upper pair's drop
 
 * up on the lower pair, s = 1/4
 xtailb tailb vbn vss vss sg13_lv_nmos w=2u l=0.5u
-xlowpb leftb upp tailb vss sg13_lv_nmos w=1u l=0.13u
-xlownb rightb upn tailb vss sg13_lv_nmos w=1u l=0.13u
-xtoppb rstn dnp leftb vss sg13_lv_nmos w=1u l=0.13u
-xtopnb rstp dnn leftb vss sg13_lv_nmos w=1u l=0.13u
-xdummyb rstp vdd rightb vss sg13_lv_nmos w=1u l=0.13u
+xlowpb leftb upp tailb vss sg13_lv_nmos w=1.5u l=0.13u
+xlownb rightb upn tailb vss sg13_lv_nmos w=1.5u l=0.13u
+xtoppb rstn dnp leftb vss sg13_lv_nmos w=1.5u l=0.13u
+xtopnb rstp dnn leftb vss sg13_lv_nmos w=1.5u l=0.13u
+xdummyb rstp vdd rightb vss sg13_lv_nmos w=1.5u l=0.13u
 
 * shared loads carry both tails
 xdiodn rstn rstn vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2           ; unit load / 2
@@ -94,8 +97,8 @@ cwrunb runb vss 2f
 * identical ref and fb paths, for input skew
 xinref vdd vss ref runb refclkp refclkn pfd_input
 xinfb vdd vss fb runb fbclkp fbclkn pfd_input
-xflopref vdd vss vbn vbl refclkp refclkn runb rst upp upn pfd_flop
-xflopfb vdd vss vbn vbl fbclkp fbclkn runb rst dnp dnn pfd_flop
+xflopref vdd vss vbn vbl refclkp refclkn runb rstp rstn upp upn pfd_flop
+xflopfb vdd vss vbn vbl fbclkp fbclkn runb rstp rstn dnp dnn pfd_flop
 
-xreset vdd vss vbn vbl upp upn dnp dnn rst rstn pfd_and
+xreset vdd vss vbn vbl upp upn dnp dnn rstp rstn pfd_and
 .ends pfd

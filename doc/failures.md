@@ -238,3 +238,18 @@ Symptom: at tt the free-running prescaler, counted in input cycles, reached only
 Cause: every latch output drives its own hold pair, the next latch's data pair and a gate input, all with the ring's loads of L = 0.3 um at half the current, while a ring stage drives one stage.
 Fix: none yet. Shorter loads in the latches, scaled to keep the swing, are the next step. divchain still counts exactly up to 2.56 GHz at tt.
 
+
+## Slave cleared before its master
+Symptom: with a clear pair under each latch's clock pair, UP stayed set after the first lock-like cycle of the pfd bench at tt, and rst peaked at only 0.2 V of differential.
+Cause: the slave's outputs cleared in one stage at 120 uA, so rst ended before the 20 uA master had flipped. The master went back to one and the slave, still tracking with the clock high, set UP again.
+Fix: the slave's clear pair sits under its hold pair only, so with the clock high the slave clears through its master and rst lasts until the master has flipped. The master runs at a quarter of the unit tail.
+
+## pfd bench lost its bias at ss_cold
+Symptom: the pfd bench at ss_cold measured no edge, with vbn at 0.19 V and vbl above vdd from the start. The detector before the clear rework behaved the same.
+Cause: gmin and source stepping failed and ngspice fell back to a transient operating point, which drops every .ic, so bias_gen sat in its zero-current state. Nodesets of 0.6 V or an .ic of the bias nets with vctrl held at 0.579 V did not help.
+Fix: vctrl is held at vdd - 0.621 V (the tt swing at 1.0 GHz) and the bias nets and start-up latch start at their running state, as in the offset bench. Every corner now converges without the transient fallback.
+
+## Detector offset after the clear rework (not fixed)
+Symptom: with full-swing UP and DN, the offset bench at tt over 50 samples gives a mean of 26.3 ps and a sigma of 15.4 ps (detector -1.1 ps mean and 12.7 ps sigma, pumps 27.4 ps and 9.4 ps), so mean plus 3 sigma is still 72.5 ps against 30.
+Cause: the reset overlap is 0.71 ns, because each output still carries two 7.5 um loads at L = 0.3 um and the pump switches at 120 uA, and the AND gate runs at 80 uA. The pumps' mean is the switch drain difference of the earlier entry.
+Fix: none yet. A faster AND gate with 0.13 um loads shortened the overlap at tt by only 15 ps, and its run at ss_cold did not converge while the pfd bench still had its old bias start, so it was dropped.

@@ -24,10 +24,14 @@ def signoff_inputs():
 
 
 def preamble(title, header, netlist):
+    # reltol 1e-3 here overrides the header's 1e-4. On the 1 us hold run at tt it settled at
+    # the same 0.32 us, with phase error 6.84 against 6.09 ps, in 14.8 instead of 23.8 CPU
+    # minutes. A 20 ps maximum step on top of it changed the second period by 2%, so the
+    # step stays at 10 ps.
     return (f"* {title}\n.include {header}\n.include {netlist}\n.include {STDCELLS}\n"
             f".include {ROOT}/cells/ragpll.sp\n.include {ROOT}/benches/divider.inc\n"
             f".model counters d_cosim simulation=\"{ROOT}/build/cosim/divider_cosim.so\" delay=200p\n"
-            ".option method=gear reltol=1e-4\n")
+            ".option method=gear reltol=1e-3\n")
 
 
 def top(m, rst, ref_line, pd_line="vpd pd_src 0 0"):

@@ -2,7 +2,7 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/divider.inc
 .model counters d_cosim simulation="$ROOT/build/cosim/divider_cosim.so" delay=200p
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 vsupply vdd 0 {vdd}
 vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)

@@ -17,7 +17,9 @@ xtop vdd 0 pd ref clk_out div_clk mc fb run ragpll
 xdiv vdd 0 div_clk rst_n mc fb run divider_harness m=40
 cload clk_out 0 50f
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-3 overrides the header's 1e-4, as in the whole-loop decks. At tt it moved no
+* count and no figure by more than 0.6%, for half the CPU time.
+.option method=gear reltol=1e-3 rshunt=1e12
 .csparam half_vdd={vdd/2}
 .control
 save v(xtop.vbn) v(xtop.vctrl) v(xtop.p0) v(xtop.n0) v(run) v(xtop.xbias.xcore.en) v(xtop.xbias.xcore.low)

@@ -136,13 +136,20 @@ end
 
 
 def start_point(header, netlist, folder, vdd, f_start, low, high, vbn_low):
-    """vctrl, vbn, vbp and vbl for f_start, from eight points across the window."""
-    rows = tuning_points(header, netlist, folder / "start", vdd, np.linspace(low, high, 8), vbn_low)
-    freqs = rows[:, 1]
+    """vctrl, vbn, vbp and vbl for f_start: four points across the window, then one more
+    at the cubic estimate, interpolated with its neighbours."""
+    coarse = tuning_points(header, netlist, folder / "start", vdd, np.linspace(low, high, 4), vbn_low)
+    freqs = coarse[:, 1]
     if not freqs.min() < f_start < freqs.max():
         raise SystemExit(f"{f_start / 1e6:.1f} MHz lies outside the window's points {freqs / 1e6}")
+    estimate = float(np.polyval(np.polyfit(freqs, coarse[:, 0], 3), f_start))
+    estimate = min(max(estimate, low), high)
     order = np.argsort(freqs)
-    return [float(np.interp(f_start, freqs[order], rows[order, j])) for j in (0, 2, 3, 4)]
+    vbn_estimate = float(np.interp(f_start, freqs[order], coarse[order, 2]))
+    fine = tuning_points(header, netlist, folder / "refine", vdd, [estimate], vbn_estimate)
+    rows = np.vstack([coarse, fine])
+    order = np.argsort(rows[:, 1])
+    return [float(np.interp(f_start, rows[order, 1], rows[order, j])) for j in (0, 2, 3, 4)]
 
 
 def bias_start(vbn, vbp, vbl):

@@ -63,7 +63,9 @@ def run(deck, folder, name="run"):
                           capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(out)
-    if proc.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted", out, re.M):
+    # A d_cosim model that fails to load only prints a message, and the run goes on without it
+    if proc.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted|d_cosim failed",
+                                         out, re.M):
         raise SpiceError(f"ngspice failed on {path}; see {folder / (name + '.log')}")
     return out
 

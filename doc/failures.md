@@ -268,3 +268,18 @@ Fix: reltol 1e-3 in the whole-loop, divchain, startup and kick decks, each compa
 Symptom: once the prescaler bench ran at a 10 ps step, it stopped with a failed measure of its divide-by-5 periods at the low point (tt).
 Cause: eight divide-by-5 periods at 564 MHz from 72 ns end near 152 ns, after the 135 ns run.
 Fix: the run is 165 ns long.
+
+## hold ran without its divider in a copied tree
+Symptom: in a clone whose build folder lacked build/cosim/divider_cosim.so, hold's tuning run gave frequencies and only the first pass failed, with no fb edge.
+Cause: a d_cosim model that cannot load its library only prints a message, and ngspice goes on without the instance.
+Fix: the project's ngspice runner treats that message as a failed run.
+
+## Wake rings after the window and floor rework (not fixed)
+Symptom: `make wake` at tt on 4c0860a and on 5accb98 (the full-swing detector) does not lock within 2.5 us. After the first overshoot to 1.25 GHz the period-averaged frequency rings at about 2.1 MHz, near omega_n, between about 930 and 1060 MHz at 2.4 us, and its amplitude shrinks by only 3 to 10% a half cycle. The fb-minus-ref phase swings by 5 to 19 ns.
+Cause: not confirmed. The small-signal loop is well damped at tt, because hold from 2.5% low settles in 0.40 us (aa3ee6e) and the R3 run gives zeta = 1.015. With 5 to 19 ns of phase error, pump 2 at about 150 uA would move vbp by far more than the vbp clamp's margin (vbp stays within -158 to +117 mV of vctrl in divchain at tt), so the clamp clips the proportional kick and the loop runs with little damping until the phase error is small. The wake run did not save vbp or the clamp gates, so this has not been seen in a waveform.
+Fix: none yet. The next run saves vbp and both clamp gates over the wake. If the clamp is the cause, pump 2's kick must stay inside the margin (a current limit on pump 2 rather than a clamp acting after it) or the margin must grow where the ring's swing allows.
+
+## Loop at its sampling limit at ss_cold (not fixed)
+Symptom: hold at ss_cold never settles. On b82bbac the period-averaged frequency runs a nine-period sawtooth between 929 and 1037 MHz, and on 5accb98 it ends 2.1% off.
+Cause: the R3 run at ss_cold (1a61c38) gives omega_n / omega_ref = 1/11.05 and zeta = 1.63, where Gardner's limit is 1/11.13. The ring's frequency per current into vbp rises from 7.1 MHz/uA at tt to 10.3 at ss_cold, and the vbp path gain from 0.39 to 0.69, so pump 2 kicks the ring 1.6 times harder than at tt.
+Fix: none yet. Pump 2's current must follow the ring's vbp gain over the corners, for example from a replica of the vbp path, so that zeta stays near 1.0.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by three reviewers who worked failing cases through it by hand and with small event models. A second reading of the plan against the specification added case C1. Each row gives the failing case, its severity, the fix, the run or test that covers it and its status on this commit. The runs named ``runs/...`` are make targets (``make runs``) whose text results are committed with the commit that made them. Rows of ``signoff/ragpll.toml`` are judged by every ``signoff run``.
+The plan was reviewed before design by three reviewers who worked failing cases through it by hand and with small event models. A second reading of the plan against the specification added case C1. R12 to R21 came from the records of the first transistor landing, after which the plan was revised. Each row gives the failing case, its severity, the fix, the run or test that covers it and its status on this commit. The runs named ``runs/...`` are make targets (``make runs``) whose text results are committed with the commit that made them. Rows of ``signoff/ragpll.toml`` are judged by every ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -18,70 +18,130 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - blocker
      - PMOS-input five-transistor amplifier, tail biased from vbp, NMOS mirror load on vbn, input pair g_m of at least 1 mS (1.16 mS at 1.0 GHz, tt).
      - ``runs/r1_bias_headroom.txt`` (biasdc at ss_cold and ss_hot: tail V_DS at least 50 mV, replica error at most 5 mV); row bias_phase_margin (biasloop at both window ends, every corner).
-     - Closed on the schematic: 53.1 mV and 1.7 mV at ss_cold, 129 mV and 1.2 mV at ss_hot. The ss_cold margin over 50 mV is small.
+     - Closed on the schematic for stability: bias_phase_margin is at least 77.9 deg (ff_cold) at both window ends at every corner (clean-clone run of 4c0860a). ``runs/r1_bias_headroom.txt`` dates from dc344ca, before the amplifier pair's wells moved to vdd, and has not been rerun.
    * - R2
      - Pump 2 at 2.1 times the vbp replica's current collapses every load on vbp; with the prescaler and PFD on vbp the prescaler stops and the loop locks up.
      - blocker
      - vbp feeds only the ring; the PFD, prescaler and converters take vbl from a separate replica that no pump touches; C2 smooths the kicks.
      - ``runs/r2_pump_kick.txt`` (kick bench: UP held 20 ns then DN held 20 ns at tt, ss_cold and ff_cold, with vbp, latch and converter swings and ring cycles per div_clk period).
-     - Open. The swings hold at all three corners (latch and prescaler differential swing at least 1.05 V, div_clk at least 1.13 V, vbp between 0.40 and 1.02 V), but from 180 ns on the ring cycles per div_clk period differ from four in 8 of 11 periods at tt, 5 of 7 at ss_cold and 12 of 17 at ff_cold, around the kicks.
+     - Open. The kick run at fa79443 stops at ss_cold, where the ring's half swing with UP held is 0.264 V and div_clk moves by half a ring cycle against the ring, so the record was not written (pending row r2_kick). divchain holds each pump to the ceiling and the floor with zero miscounts at every corner.
    * - R3
      - At C_B = 40 fF the ring needs only 0.3 to 0.6 mW, while 1.5 mW implies C_B of 100 to 200 fF and C1 three times the area budget.
      - major
      - One operating point from the delay tables; C1 at the area budget.
      - ``runs/r3_operating_point.txt`` (I_D, g_m, C_B, kappa, I_CP, C1, omega_n / omega_ref, zeta).
-     - Open: I_D = 160 uA, C_B = 41 fF and kappa = 1.97 at 1.0 GHz, tt. C1 = 29.4 pF is capped by area, so omega_n / omega_ref = 1/10.8 and zeta = 1.42, outside 10% of 1/12 and 1.0.
+     - Operating point from the delay tables: I_D = 166 uA at 1.0 GHz, tt, C1 = 29.4 pF at the area budget (``runs/r3_operating_point.txt``, 1a61c38). The loop ratios are listed under R15.
    * - R4
      - Acquisition peaks above 1.1 GHz on average and near the ring's ceiling during kicks, beyond what the divider chain was sized for.
      - major
      - The chain must count up to the ring's ceiling at each corner; the vco bench reaches the vctrl floor.
      - Row divider_chain (divchain bench, every corner); vco bench prints ceiling_mhz; model and flow slack not built yet.
-     - Open: divchain loses counts at every corner (see C1), and vco_high is 1033 MHz at ss_hot.
+     - Partly closed. divchain counts exactly up to the ceiling at every corner (2243 MHz at ss_hot to 3101 MHz at ff_hot, 4c0860a), and the extracted core's vco_high is 1161 MHz at ss_hot. The model's peaks and the flow's slack wait for the model and the flow.
    * - R5
      - At wake, ref toggles while fb is held low, so UP latches and pumps vctrl down before the divider counts.
      - major
      - The PFD has a run input from the divider and stays cleared until run rises.
      - Row bias_startup and ``runs/r5_startup.txt`` (startup bench: bias_ns, f_start_mhz, vctrl drift before run, every corner).
-     - Open. The detector stays idle with run low, but vctrl drifts by -10.4 mV at tt, -11.9 at ss_hot, -0.3 at ss_cold, -7.4 at ff_hot and -10.7 at ff_cold against 10 mV, and the ring starts at 291 MHz at ss_hot, below 300 MHz. bias_startup is met at every corner (141 ns at most).
+     - Closed on the schematic: with run low, vctrl drifts by at most 0.28 mV (ff_hot) and the ring starts between 539 and 687 MHz at every corner, and bias_startup is at most 124.9 ns (ss_hot), all from the clean-clone run of 4c0860a. run now rises 37 to 92 ns after release, before the bias has settled (see the failure log). ``runs/r5_startup.txt`` dates from dc344ca.
    * - R6
      - With the PFD free at release and no fixed first-fb latency, the same circuit settled in 0.12 to 0.60 us depending on the start.
      - major
      - PFD idle until run, latches with defined starts, fixed divider latency (first fb on the fourth div_clk edge after release), the bench puts a reference edge on the first fb.
      - hold and channel print first_fb_offset_ns and give no settle figure beyond 0.5 ns.
-     - Closed for the transistor bench (offset -0.015 ns at tt). The model's sweep over start offsets waits for the model.
+     - Closed for the transistor bench: first_fb_offset_ns is -0.021 at tt (hold, aa3ee6e). The model's sweep over start offsets waits for the model.
    * - R7
      - With the window defined at 90% of the mid-range pump current, its low end sat near 949 MHz and vco_low missed at every corner.
      - major
      - The window is where pump 1's up and down currents each stay at least 90% of x times the replica tail current at the same vctrl, measured in the vco deck.
      - vco bench (window_low_v, window_high_v, f_low_mhz, f_high_mhz) and ``runs/r7_window.txt``.
-     - Closed at tt on the schematic: 0.416 to 0.737 V, 286 MHz to 1.72 GHz.
+     - Closed on the extracted core: the vco bench finds the window at every corner, with f_low at most 581 MHz (ff_hot) and f_high at least 1161 MHz (ss_hot), clean-clone run of 4c0860a. ``runs/r7_window.txt`` dates from dc344ca.
    * - R8
      - About 79 runs, six of them 1 us whole-loop transients, against 30 minutes of CI.
      - major
      - No planted fault on a hold row; the start point from an open-loop run; minutes = 45 on hold and channel; CI time on 2 cores in the README.
      - The CI time recorded in the README.
-     - Open: one whole CI run on a clean clone took 24 minutes on 8 cores (141 CPU minutes); it has not been timed on 2 cores yet.
+     - Open. hold's 1 us run takes 14.8 CPU minutes at tt on the extracted core at reltol 1e-3 (the plan allows 15), and the whole run's time on 8 cores is in the README. It has not been timed on 2 cores (pending row ci_two_cores).
    * - R9
      - The divider runs in Verilator and draws no current, so power_mw reads about 0.3 mW low.
      - minor
      - hold adds the divider's power from the flow's report.
      - hold prints power_analog_mw; row active_power.
-     - Open: the flow does not exist yet, so active_power stays pending.
+     - Open: the flow does not exist yet, so active_power stays pending. hold prints power_analog_mw = 4.72 at tt (aa3ee6e).
    * - R10
      - Noise on vbp and vbn moves all four stages together and can reach -111 dBc/Hz with a 0.2 mS amplifier pair.
      - minor
      - Amplifier input g_m of at least 1 mS; the model adds bias_gen's noise by contributor.
      - bias_gen .noise and the model.
-     - Open: g_m is 1.16 mS, the model is not built yet.
+     - Open: the model is not built yet.
    * - R11
      - The plan gave Gardner's limit as 1/9.2.
      - minor
      - Corrected to 1/7.6 at zeta = 1.
      - ``runs/r3_operating_point.txt`` prints the limit at the measured zeta; the model will print it at every corner.
-     - Open: at zeta = 1.42 the limit is 1/9.9, so 1/10.8 leaves only a margin of 1.1.
+     - Open. The R3 run prints Gardner's limit at each corner's zeta (1a61c38): 1/7.67 at tt against 1/11.75, but 1/11.13 at ss_cold against 1/11.05, where the loop is at its limit (see R15).
    * - C1
      - At wake a long UP pulse lifts the ring towards its ceiling; if the prescaler, converter or divider miss counts there, fb comes late, UP stays on and the loop never locks, while every other row passes.
      - major
      - A bench from power-down release with UP held from hand-off to the vctrl floor, requiring the exact count of M in every fb period; a flow slack of at least 1.9 ns at 275 MHz; a transistor wake at typical.
      - Row divider_chain (divchain bench, every corner); ``make wake``; the flow's slack rule waits for the flow.
-     - Open, and the case holds on transistors. In divchain at tt the first three fb periods after release hold 60, 70 and 78 ring cycles instead of 39 while the ring sweeps from 0.86 to 3 GHz. The wake at typical (``runs/wake_tt.txt``) does not lock: the period-averaged clk_out frequency swings between 3 MHz and 1.33 GHz, and from 1.4 us on vctrl rises to 0.83 V and the output stays near 3 MHz.
+     - Open. divchain counts exactly from release to the ceiling and back to the floor at every corner (4c0860a), but ``make wake`` at tt does not lock within 2.5 us (5accb98): after the first overshoot to 1.25 GHz the loop rings near omega_n with little damping. The flow's slack rule waits for the flow.
+   * - R12
+     - divchain at every corner on the first landing, UP held from hand-off: the ring went from 0.86 to 3 GHz at tt while the prescaler sat on the hand-off vbn and vbl, so 3 of 14 fb periods held fewer than M ring cycles (4 of 5 at ss_hot).
+     - blocker
+     - The prescaler is a scaled copy of the ring's stage on vbn and vbp, at least 1.3 times faster than the ring at the same biases.
+     - Row divider_chain (divchain, UP held to the ceiling, every corner); row prescaler_speed (prescaler bench).
+     - Partly closed. divider_chain is met at every corner with zero miscounts (4c0860a). prescaler_speed misses: the free-running prescaler reaches only 0.83 times the ring's frequency at the low point at tt (f7e0179).
+   * - R13
+     - make wake at tt on the first landing: DN pulses took vctrl to 0.83 V, where the ring crawled near 3 MHz with too little swing for the converters, so fb kept coming early and DN stayed on.
+     - blocker
+     - The start-up detector stays armed after hand-off as a range floor, off above it.
+     - divchain's DN half (floor frequency, zero miscounts, every corner); ``make wake`` at tt; the floor deck's leakage.
+     - Floor closed on the schematic: range_floor is 389.6 MHz (ss_cold) to 512 MHz (ff_cold) with zero miscounts at every corner (4c0860a). The wake no longer stalls at the bottom of the range but does not lock (see C1).
+   * - R14
+     - Pump-kick run at ss_hot: below about 0.55 V of input swing the converter stopped toggling.
+     - major
+     - Both converters toggle from 0.35 V of swing at every corner.
+     - divchain counts div_clk through the converter over the whole range at every corner.
+     - Closed on the schematic: divchain counts every div_clk edge through the converter at every corner, with the prescaler's smallest swing 0.447 V (ff_hot, 4c0860a).
+   * - R15
+     - R3 run at tt: zeta = 1.42 and omega_n / omega_ref = 1/10.8, because y was set for a C1 above the area budget; Gardner's margin fell to 1.1.
+     - major
+     - C1 held at its area budget, x = 0.22 and y = 3.2.
+     - ``runs/r3_operating_point.txt`` at all five corners, both ratios within 10% of target.
+     - Open. Within 10% at tt (1/11.75, zeta 1.015) and ff_hot (1/13.09, 0.967) only. ss_hot gives 1/13.50 and 1.51, ss_cold 1/11.05 and 1.63, ff_cold 1/10.73 and 0.854 (1a61c38). The ring's gain from vbp rises from 7.1 to 10.3 MHz/uA at ss_cold, so pump 2 damps too hard there (pending row r3_ratios). y is 4.1 rather than 3.2 because pump 2 acts through vbp alone.
+   * - R16
+     - The hold search was fixed at vctrl 0.42 to 0.70 V, so four corners printed nothing; vco_high was 1033 MHz at ss_hot, and at ss_cold the ring did not oscillate at the window's low end.
+     - major
+     - The search spans the window measured at the same corner; more UP headroom at ss_hot until the schematic reaches 1.2 GHz; the ss_cold low end oscillates.
+     - Rows settling, phase_error, hold_frequency, vco_low, vco_high and bias_phase_margin at all five corners.
+     - Partly closed. The search now spans each corner's window, and hold runs at all five corners (aa3ee6e): settling is 0.20 to 0.40 us at tt, ss_hot, ff_hot and ff_cold, but ss_cold never settles (R15), and phase_error is 43.1 ps at ss_hot and 35.1 ps at ff_hot against 30. vco_low and vco_high are met on the extracted core and bias_phase_margin at both window ends at every corner (4c0860a). The schematic's 1.2 GHz margin at ss_hot has not been rerun since the window rework (pending row vco_high_margin).
+   * - R17
+     - At the 0.71 ns reset overlap, 3% pump mismatch gives 21 ps, and the PFD's input offset under mismatch adds a skew no bench measured.
+     - major
+     - A static phase error budget of 21 ps (pump), 5 ps (PFD skew) and 2 ps (floor leakage), and an offset bench.
+     - Project row pfd_cp_offset (offset bench, pfd and cp with real edges, 50 samples at tt, mean plus and minus 3 sigma within 30 ps).
+     - Open. The full-swing detector brought mean plus and minus 3 sigma from -98.6 to 163.3 ps down to -20.0 to 72.5 ps (c3d3615). The detector's own sigma is 12.7 ps and the input skew's 3.8 ps, and the pumps add a mean of 27.4 ps from their unequal switch drain voltages.
+   * - R18
+     - divchain at tt, UP held: the ring's differential output fell below 20 mV from 210 to 330 ns and restarted near 4 GHz, and the zero-crossing count read numerical noise as edges.
+     - blocker
+     - vbp clamped to vctrl within a fixed margin in both directions, so the ring and the prescaler keep 0.35 V of swing with either pump held on; edges counted with hysteresis.
+     - divchain's longest ring period (project row ring_gap) and smallest swings; the kick run; a test of the edge counter on a flat signal with sub-millivolt noise.
+     - Partly closed. The ring never stops (ring_gap 1.0 at every corner) and the edge counter's test on a flat noisy signal gives no edge. ring_swing misses at ss_cold (0.2654 V against 0.35, 4c0860a), and the kick run stops there (R2). The clamp may also clip pump 2's damping during the wake (see C1).
+   * - R19
+     - ss_hot: the hand-off level that the floor keeps gives 0.48 V of swing, where the converter already sticks, so div_clk never toggles and run never rises.
+     - blocker
+     - Both converters toggle from 0.35 V of swing, with a restoring CML stage on vbl where needed; the floor lies between 300 and 700 MHz.
+     - startup with the prescaler, converters and divider attached (run rises at all five corners); divchain's DN half.
+     - Closed on the schematic: run rises 37 to 92 ns after release at every corner (startup, 4c0860a), and the floor lies within 300 to 700 MHz (R13).
+   * - R20
+     - ff_hot in lock: one off NMOS of 12/0.13 um between vctrl and vss leaks about 25 nA, 29 ps of static phase error on its own.
+     - major
+     - The detector's output devices are switched fully off above the floor, two stacked, with hysteresis.
+     - Project row floor_leakage (floor deck at ff_hot, at most 2 nA); hold at ff_hot.
+     - Closed: floor_leakage is 0.39 nA at ff_hot (4c0860a), and hold at ff_hot settles in 0.20 us, though with 35.1 ps of phase error (aa3ee6e), which the leakage alone does not explain (0.39 nA against about 30 uA of pump current).
+   * - R21
+     - Slow Liberty: a 3 GHz ceiling gives a 1.33 ns div_clk period, in which a flop and the compare logic cannot fit, and a vctrl clamp alone does not bound the ceiling because the kick acts through vbp.
+     - major
+     - The vbp clamp and a lower vctrl clamp bound the ceiling: at least 1.2 GHz at ss_hot, at most four times the counters' shortest period.
+     - divchain prints the ceiling and the shortest div_clk period at every corner; the flow's slack rule follows from it.
+     - Open. The ceiling is at least 2243 MHz at ss_hot, but the shortest div_clk periods (1.78 ns at ss_hot, 1.61 ns at ss_cold, 4c0860a) are below the 2.05 ns that the slow Liberty view's counter path needs, so the ceiling is too high for the slow view. The flow does not exist yet (pending row flow_setup_margin).

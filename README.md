@@ -15,33 +15,51 @@ ragpll is a self-biased integer-N clock synthesizer on IHP SG13G2. It multiplies
            +--------------------------------+
 ```
 
-This is a first landing: every analog block exists as a first-cut schematic on sg13_lv devices, the whole loop locks on transistors at typical, and the corners are not closed yet. Nothing is drawn yet.
+Every analog block is a schematic on sg13_lv devices, and the VCO core is drawn (layout/vco_core.py) and simulated extracted wherever a bench uses it. The whole loop locks on transistors from 2.5% low at typical, the divider chain counts exactly from power-down release through the ceiling and back to the floor at every corner, and the start-up, range floor, window, bias loop and pump rows hold at all five corners. The transistor wake from power-down does not lock yet, and the loop's damping moves too much over the corners, so these and the other open items stay in `signoff/pending`.
 
 ## Results
 
-All figures come from the schematic (transistors in ngspice with estimated wire loads); none comes from an extracted layout or from the model yet. Figures of the `signoff` benches are from the CI run of commit c36b2d3; those marked with a run file are from that file, whose header names its commit.
+The table gives each row at its worst corner. "Extracted" means that the VCO core came from the extracted layout and the other blocks from their schematics. Runs named by commit: 4c0860a is a whole `signoff run` of `signoff/ragpll.toml` and `signoff/vco_core.toml` on a clean clone, and the others are single-bench `signoff sim` runs. A figure from 4c0860a for divchain or startup was made at reltol 1e-4, and these two benches now run at 1e-3, which moved no count and no figure by more than 0.6% at tt (fa79443). `doc/results.md` lists every corner of the last whole run.
 
-| Figure | Value | Limit | Bench, corner |
-|---|---|---|---|
-| Frequency error locked at M = 39 (975 MHz) | 41.1 ppm | within 1000 ppm | channel, tt |
-| Settling from 2.5% low to 0.1%, M = 40 | 0.32 us | at most 0.6 us | hold, tt |
-| Static phase error, last 0.2 us | 4.19 ps | within 30 ps | hold, tt |
-| Frequency error locked at M = 40 | -123.5 ppm | within 1000 ppm | hold, tt |
-| First fb against its reference edge | -0.015 ns | within 0.5 ns | hold, tt |
-| Power of the analog blocks, locked at 1.0 GHz | 3.87 mW | 7 mW with the divider | hold, tt |
-| Pump-1 mismatch, mean plus and minus 3 sigma of 50 samples | -2.01 to 1.49% | within 3% | cp, tt |
-| Bias start-up after power-down release | 54.7 to 141 ns | at most 200 ns | startup, all five corners |
-| Ring frequency at hand-off | 291 to 676 MHz | 300 to 800 MHz (plan) | runs/r5_startup.txt, all five corners |
-| Bias amplifier phase margin | 86.8 to 88.5 deg | at least 45 deg | biasloop, tt, ss_hot, ff_hot, ff_cold |
-| Tuning window (vctrl) | 0.416 to 0.737 V | | vco, tt |
-| VCO range at the window's ends | 286 MHz to 1.72 GHz | 810 MHz, 1.1 GHz | vco, tt |
-| Ring ceiling at vctrl = 0.1 V | 2.23 GHz | | vco, tt |
-| Supply current of the analog blocks in power-down | 2.5 uA | 20 uA with the divider | pd, ff_hot |
-| Transistor wake from power-down at M = 40 | does not lock; clk_out near 3 MHz from 1.4 us | lock within 2 us (model row) | runs/wake_tt.txt, tt |
-| I_D, C_B and kappa at 1.0 GHz | 160 uA, 41 fF, 1.97 | | runs/r3_operating_point.txt, tt |
-| omega_n / omega_ref and zeta at M = 40 | 1/10.8 and 1.42 | 1/12 and 1.0 within 10% (plan) | runs/r3_operating_point.txt, tt |
+| Row | Limit | Worst figure | Corner | Bench | Commit | Netlist |
+|---|---|---|---|---|---|---|
+| settling | at most 0.6 us | no settling, 2.29% off at 1 us, missed | ss_cold | hold | aa3ee6e | extracted |
+| phase_error | within 30 ps | 43.1 ps, missed (35.1 ps at ff_hot) | ss_hot | hold | aa3ee6e | extracted |
+| hold_frequency | within 1000 ppm | 22886 ppm, missed | ss_cold | hold | aa3ee6e | extracted |
+| channel_39 | within 1000 ppm | 36.9 ppm | tt | channel | aa3ee6e | extracted |
+| vco_low | at most 810 MHz | 581.3 MHz | ff_hot | vco | 4c0860a | extracted |
+| vco_high | at least 1100 MHz | 1161.2 MHz | ss_hot | vco | 4c0860a | extracted |
+| cp_mismatch | within 3% at 3 sigma | -2.81% | tt, 50 samples | cp | 4c0860a | schematic |
+| bias_phase_margin | at least 45 deg | 77.9 deg | ff_cold | biasloop | 4c0860a | schematic |
+| bias_startup | at most 200 ns | 124.9 ns | ss_hot | startup | 4c0860a | extracted |
+| startup_drift | within 10 mV | 0.28 mV | ff_hot | startup | 4c0860a | extracted |
+| startup_frequency | 300 to 800 MHz | 687.3 MHz | ff_cold | startup | 4c0860a | extracted |
+| divider_chain | 0 miscounts | 0 | every corner | divchain | 4c0860a | extracted |
+| ring_gap | at most 1 | 1.0 | every corner | divchain | 4c0860a | extracted |
+| range_floor | 300 to 700 MHz | 389.6 MHz | ss_cold | divchain | 4c0860a | extracted |
+| ring_swing | at least 0.35 V | 0.2654 V, missed | ss_cold | divchain | 4c0860a | extracted |
+| prescaler_swing | at least 0.35 V | 0.447 V | ff_hot | divchain | 4c0860a | extracted |
+| ceiling | at least 1200 MHz | 2243 MHz | ss_hot | divchain | 4c0860a | extracted |
+| floor_leakage | at most 2 nA | 0.39 nA | ff_hot | floor | 4c0860a | schematic |
+| vbp_clamp_lock | at most 1000 nA | 35.3 nA | ff_hot | floor | 4c0860a | schematic |
+| prescaler_speed | at least 1.3 | 0.829, missed | tt | prescaler | f7e0179 | extracted |
+| pfd_cp_offset | within 30 ps at 3 sigma | -20.0 to 72.5 ps, missed | tt, 50 samples | offset | c3d3615 | schematic |
+| active_power | at most 7 mW | analog part 4.72 mW, divider not added | tt | hold | aa3ee6e | extracted |
+| pd_current | at most 20 uA | analog part 2.65 uA, divider not added | ff_hot | pd | 4c0860a | extracted |
 
-Open items, with their reasons and best figures, are listed in `signoff/pending`; CI prints that list at the end. The main ones are the transistor wake, which does not lock yet, the corners of the hold and vco rows, the divider chain losing counts while UP lifts the ring far above its hand-off frequency (row divider_chain), and the model, counter bench, flow and layout, which are not built yet. The design review's findings and their status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
+The model's rows (lock_time, model_agreement, the stretch rows), the counters' logic and reset rows and the flow's rows are not built yet.
+
+The transistor wake (`make wake`, tt, M = 40) does not lock within 2.5 us on 5accb98 (`runs/wake_tt.txt`). After the first overshoot to 1.25 GHz the loop rings near omega_n, between 930 and 1060 MHz at 2.4 us. The attempts so far were the first landing, which stalled near 3 MHz at the bottom of the range (no floor yet), d0a9df5, which locked 2.145 us after release while ringing at about 2.5 MHz because the real zeta was near 0.46, and 4c0860a and 5accb98, which ring as above. The failure log gives each cause as far as it is known.
+
+The ring's ceiling bounds the counters' clock. divchain's shortest div_clk period is 1.31 ns at ff_hot, 1.34 ns at ff_cold, 1.57 ns at tt, 1.61 ns at ss_cold and 1.78 ns at ss_hot (4c0860a). The counters' register-to-register path estimated from the Liberty views is 2.05 ns slow, 1.38 ns typical and 0.94 ns fast, so the fast and typical views fit and the slow view does not. The flow's slack rule will hold the routed counters to these periods.
+
+The loop ratios of the R3 run (`runs/r3_operating_point.txt`, 1a61c38) are 1/11.75 and zeta = 1.015 at tt against 1/12 and 1.0, but zeta reaches 1.63 at ss_cold, where omega_n / omega_ref = 1/11.05 sits at Gardner's limit of 1/11.13, and hold at ss_cold does not settle.
+
+The VCO core is the four delay cells in a row with dummies at both ends (below, drawn from the GDS by layout/plot.py). It passes the kit's DRC with no error and matches its schematic in LVS, and its area is 848.29 um2 (39.2 by 21.6 um), from signoff's vco_core.area_um2.
+
+![VCO core layout](doc/vco_core_layout.png)
+
+The design review's findings and their status are in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 
 ## Using it
 

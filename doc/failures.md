@@ -283,3 +283,8 @@ Fix: none yet. The next run saves vbp and both clamp gates over the wake. If the
 Symptom: hold at ss_cold never settles. On b82bbac the period-averaged frequency runs a nine-period sawtooth between 929 and 1037 MHz, and on 5accb98 it ends 2.1% off.
 Cause: the R3 run at ss_cold (1a61c38) gives omega_n / omega_ref = 1/11.05 and zeta = 1.63, where Gardner's limit is 1/11.13. The ring's frequency per current into vbp rises from 7.1 MHz/uA at tt to 10.3 at ss_cold, and the vbp path gain from 0.39 to 0.69, so pump 2 kicks the ring 1.6 times harder than at tt.
 Fix: none yet. Pump 2's current must follow the ring's vbp gain over the corners, for example from a replica of the vbp path, so that zeta stays near 1.0.
+
+## Prescaler bench slow at ff_cold (not fixed)
+Symptom: in the clean-clone run of d6204d1 the prescaler bench at ff_cold ran for more than 17 minutes, against 5.5 CPU minutes at tt (f7e0179).
+Cause: not examined yet.
+Fix: none yet.

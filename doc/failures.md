@@ -285,6 +285,6 @@ Cause: the R3 run at ss_cold (1a61c38) gives omega_n / omega_ref = 1/11.05 and z
 Fix: none yet. Pump 2's current must follow the ring's vbp gain over the corners, for example from a replica of the vbp path, so that zeta stays near 1.0.
 
 ## Prescaler bench slow at ff_cold (not fixed)
-Symptom: in the clean-clone run of d6204d1 the prescaler bench at ff_cold ran for more than 17 minutes, against 5.5 CPU minutes at tt (f7e0179).
-Cause: not examined yet.
-Fix: none yet.
+Symptom: in the clean-clone run of d6204d1 the prescaler bench at ff_cold ran for more than 20 minutes, against 5.5 CPU minutes at tt (f7e0179).
+Cause: its operating point failed gmin and source stepping and fell back to ngspice's transient operating point, which had not finished 20 minutes later. The deck sets only nodesets on the bias nets and the start-up latch.
+Fix: none yet. The bench needs the defined start of the offset and pfd benches (.ic on the bias nets at their running values and the latch set), so that the operating point converges on its own.

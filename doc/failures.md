@@ -288,3 +288,8 @@ Fix: none yet. Pump 2's current must follow the ring's vbp gain over the corners
 Symptom: in the clean-clone run of d6204d1 the prescaler bench at ff_cold ran for more than 20 minutes, against 5.5 CPU minutes at tt (f7e0179).
 Cause: its operating point failed gmin and source stepping and fell back to ngspice's transient operating point, which had not finished 20 minutes later. The deck sets only nodesets on the bias nets and the start-up latch.
 Fix: none yet. The bench needs the defined start of the offset and pfd benches (.ic on the bias nets at their running values and the latch set), so that the operating point converges on its own.
+
+## divchain at reltol 1e-3 failed at ff_cold
+Symptom: in the clean-clone run of d6204d1 the divchain post stopped at ff_cold with "marks lie outside the edges", so divider_chain, ring_gap, range_floor, prescaler_swing and ceiling gave no value there. At tt the same deck at 1e-3 had matched the 1e-4 run.
+Cause: not examined yet; only the reltol had changed since the passing run of 4c0860a.
+Fix: divchain is back at reltol 1e-4, as in the passing run.

@@ -35,8 +35,8 @@ cload clk_out 0 50f
 xdiv vdd 0 div_clk rst_n mc fb run divider_harness m=39
 
 * the parked state leaves the stack nodes of the off tails floating
-* At reltol 1e-3 the post's edge marks fell outside the ring's edges at ff_cold, so
-* this deck keeps the header's 1e-4.
+* At reltol 1e-3 the post failed at ff_cold (marks outside the edges), so this deck
+* keeps the header's 1e-4.
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(p0) v(n0) v(prep) v(pren) v(fb) v(div_clk) v(vctrl) v(vbp)

@@ -47,7 +47,7 @@ def margin(spec, value):
     return min(sides) if sides else 0.0
 
 
-def table(config, commit):
+def table(config):
     values = ROOT / "build" / "signoff" / config / "spec" / "values.csv"
     if not values.is_file():
         raise SystemExit(f"missing {values}: run signoff on {config} first")
@@ -90,7 +90,7 @@ def main():
              "that the run simulated. A row met only here is still judged by signoff, and rows listed "
              "in signoff/pending are open.", ""]
     for config in CONFIGS:
-        lines += table(config, commit) + [""]
+        lines += table(config) + [""]
     Path(args.out).write_text("\n".join(lines))
 
 

@@ -19,7 +19,7 @@ Every analog block is a schematic on sg13_lv devices, and the VCO core is drawn 
 
 ## Results
 
-The table gives each row at its worst corner. "Extracted" means that the VCO core came from the extracted layout and the other blocks from their schematics. Runs named by commit: 4c0860a is a whole `signoff run` of `signoff/ragpll.toml` and `signoff/vco_core.toml` on a clean clone, and the others are single-bench `signoff sim` runs. A figure from 4c0860a for startup was made at reltol 1e-4, and that bench now runs at 1e-3, which moved no figure by more than 0.3% at tt (fa79443). divchain runs at 1e-4, because at 1e-3 its post failed at ff_cold. `doc/results.md` lists every corner of the last whole run.
+The table gives each row at its worst corner. "Extracted" means that the VCO core came from the extracted layout and the other blocks from their schematics. Runs named by commit: 4c0860a is a whole `signoff run` of `signoff/ragpll.toml` and `signoff/vco_core.toml` on a clean clone, and the others are single-bench `signoff sim` runs. A figure from 4c0860a for startup was made at reltol 1e-4, and that bench now runs at 1e-3, which moved no figure by more than 0.3% at tt (fa79443). divchain runs at 1e-4, because at 1e-3 its post failed at ff_cold.
 
 | Row | Limit | Worst figure | Corner | Bench | Commit | Netlist |
 |---|---|---|---|---|---|---|

@@ -262,7 +262,7 @@ Fix: none yet. A faster AND gate with 0.13 um loads shortened the overlap at tt 
 ## Whole sign-off run past its time
 Symptom: the CI run of the previous landing took 3911 s on a clean clone. A whole run on a clean clone of 4c0860a, with other jobs on the same machine, then stopped hold at four corners and channel at the 45-minute limit and the prescaler bench at all three of its corners at 30 minutes.
 Cause: hold's 1 us run took 23.8 CPU minutes at tt on the extracted core at reltol 1e-4, after about ten minutes of start-point search over eight tuning points. The prescaler bench ran three 135 ns transients at a 2 ps maximum step, and divchain and startup took about 15 and 9 CPU minutes a corner.
-Fix: reltol 1e-3 in the whole-loop, divchain, startup and kick decks, each compared at tt with its run at 1e-4 (hold 14.8 CPU minutes, settling equal and phase error 0.75 ps apart; divchain 7.8 minutes with equal counts; startup 6.4 minutes with figures within 0.3%). The prescaler bench runs at a 10 ps maximum step, and the start-point search takes four points across the window and one at the cubic estimate.
+Fix: reltol 1e-3 in the whole-loop, divchain (later back at 1e-4, see below), startup and kick decks, each compared at tt with its run at 1e-4 (hold 14.8 CPU minutes, settling equal and phase error 0.75 ps apart; divchain 7.8 minutes with equal counts; startup 6.4 minutes with figures within 0.3%). The prescaler bench runs at a 10 ps maximum step, and the start-point search takes four points across the window and one at the cubic estimate.
 
 ## Prescaler bench ended before its last divide-by-5 period
 Symptom: once the prescaler bench ran at a 10 ps step, it stopped with a failed measure of its divide-by-5 periods at the low point (tt).

@@ -62,6 +62,10 @@ runs/r7_window.txt: all
 	$(RECORD) benches/vco.sp --corners tt ss_cold ff_hot --out $@ \
 	  --title "tuning window ends from pump-1 headroom, and the frequencies there"
 
+# each block's shortest bench at the crossed cases, outside CI (about an hour of one core)
+runs/crossings.txt: all
+	$(PYTHON) -m ragpll.crossings --out $@
+
 # full transistor wake at typical, outside CI (about 25 minutes of one core)
 wake: all
 	$(PYTHON) benches/wake.py --corner tt --out runs/wake_tt.txt

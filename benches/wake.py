@@ -35,14 +35,14 @@ def main():
     deck = wholeloop.preamble("wake from power-down", header, netlist) + wholeloop.top(40, rst, ref, pd)
     deck += f"""
 .control
-save v(ref) v(fb) v(clk_out) v(xtop.vctrl)
+save v(ref) v(fb) v(clk_out) v(xtop.vctrl) v(xtop.vbp)
 tran 5p {STOP:.4e} 0 10p
-wrdata wake.txt v(ref) v(fb) v(clk_out) v(xtop.vctrl)
+wrdata wake.txt v(ref) v(fb) v(clk_out) v(xtop.vctrl) v(xtop.vbp)
 .endc
 .end
 """
     spice.run(deck, folder, "wake")
-    time, wave = measure.read_wrdata(folder / "wake.txt", ["ref", "fb", "clk_out", "vctrl"])
+    time, wave = measure.read_wrdata(folder / "wake.txt", ["ref", "fb", "clk_out", "vctrl", "vbp"])
     ref = measure.crossings(time, wave["ref"], vdd / 2)
     clk = measure.crossings(time, wave["clk_out"], vdd / 2)
     starts, freqs = measure.period_frequencies(clk, ref)

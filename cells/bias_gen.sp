@@ -47,31 +47,32 @@ xlctrl vbl vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 
 * vbp clamps to vctrl
 * Each compares a PMOS on vbp with a copy on vctrl, 1.3 times wider on the side that
-* must not win in lock. The winner's node is squared up by two inverters, which switch a
-* current source about as large as pump 2 onto vbp. The switches sit at full gate drive
-* off in lock, so the clamps leak nanoamps there, and the current limit keeps the ripple
-* on C2 to a few millivolts while they act.
-xlosense losense vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xlodiode losense losense vss vss sg13_lv_nmos w=1u l=0.5u
-xlomirror lonode losense vss vss sg13_lv_nmos w=1u l=0.5u
-xloref lonode vctrl vdd vdd sg13_lv_pmos w=10.4u l=1u ng=2
-xloinv1p loact lonode vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xloinv1n loact lonode vss vss sg13_lv_nmos w=0.5u l=0.13u
-xloinv2p logate loact vdd vdd sg13_lv_pmos w=1u l=0.13u
-xloinv2n logate loact vss vss sg13_lv_nmos w=0.5u l=0.13u
-xlosrc lomid vbl vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4         ; about I_D, as two unit load devices
-xlosw vbp logate lomid vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* must not win in lock, and drives its switch straight from the comparator node. The
+* clamp is linear on purpose. A clamp squared up by inverters put its whole current on
+* vbp at the first millivolts past the margin, so it cut every acquisition kick of
+* pump 2 to a few tenths and left an opposite kick after it.
+* The sensing paths are short (L = 0.3 um), because at ss_cold pump 2 takes vbp down by
+* about 65 mV/ns and a 1 um comparator lagged by 2 ns, so vbp overshot to -85 mV and the
+* ring's swing fell to 0.24 V. The paths from vctrl only follow the loop filter.
+xlosense losense vbp vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+xlodiode losense losense vss vss sg13_lv_nmos w=2u l=0.3u
+xlomirror lonode losense vss vss sg13_lv_nmos w=2u l=0.3u
+xloref lorefd vctrl vdd vdd sg13_lv_pmos w=10.4u l=0.3u ng=2
+xlorefd lorefd lorefd vss vss sg13_lv_nmos w=2u l=0.3u
+xlorefm lorefp lorefd vss vss sg13_lv_nmos w=2u l=0.3u
+* wide, so that it sits near weak inversion and lonode idles within 0.2 V of vdd
+xlorefp lorefp lorefp vdd vdd sg13_lv_pmos w=32u l=0.3u
+xlorefo lonode lorefp vdd vdd sg13_lv_pmos w=32u l=0.3u
+xlosrc lomid vbl vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8         ; two I_D, above pump 2 at ss_cold
+xlosw vbp lonode lomid vdd sg13_lv_pmos w=4u l=0.13u            ; small, for its leakage at ff_hot
 
-xhiref hinode vctrl vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xhisense hisense vbp vdd vdd sg13_lv_pmos w=10.4u l=1u ng=2
-xhidiode hisense hisense vss vss sg13_lv_nmos w=1u l=0.5u
-xhimirror hinode hisense vss vss sg13_lv_nmos w=1u l=0.5u
-xhiinv1p hiact hinode vdd vdd sg13_lv_pmos w=1u l=0.13u
-xhiinv1n hiact hinode vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhiinv2p higate hiact vdd vdd sg13_lv_pmos w=1u l=0.13u
-xhiinv2n higate hiact vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhisrc himid vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4          ; a unit tail, about I_D
-xhisw vbp higate himid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xhiref hinode vctrl vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+xhisense hisense vbp vdd vdd sg13_lv_pmos w=10.4u l=0.3u ng=2
+* wide for the same reason, so that hinode idles near 0.1 V
+xhidiode hisense hisense vss vss sg13_lv_nmos w=32u l=0.3u
+xhimirror hinode hisense vss vss sg13_lv_nmos w=32u l=0.3u
+xhisrc himid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8         ; two unit tails, two I_D
+xhisw vbp hinode himid vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * start-up and range floor
 * The reference runs from a poly resistor whenever pd is low. Its current is
@@ -180,6 +181,7 @@ xfollowlp vbl enb vctrl vdd sg13_lv_pmos w=2u l=0.13u
 
 * power-down clamps
 xhiclr hinode pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+xloclr lonode pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xclampn vbn pd vss vss sg13_lv_nmos w=2u l=0.13u
 xclampp vbp pdb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xclampl vbl pdb vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -18,6 +18,22 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
+def run_case(deck, corner, post=None):
+    """One corner or crossed case of a deck: its record lines and its figures."""
+    deck = Path(deck)
+    folder = spice.ROOT / "build" / "runs" / f"{deck.stem}_{corner}"
+    out = spice.run(spice.deck_with_cells(deck.read_text(), corner), folder)
+    found = spice.figures(out)
+    if post:
+        env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(spice.ALL_CASES[corner]["vdd"]),
+                   SIGNOFF_CORNER=corner)
+        run = subprocess.run(post.split(), cwd=spice.ROOT, env=env, capture_output=True, text=True)
+        if run.returncode != 0:
+            raise SystemExit(f"{post} failed at {corner}:\n{run.stdout}{run.stderr}")
+        found.update(spice.figures(run.stdout))
+    return [f"[{corner}]"] + [f"{name} = {value:.6g}" for name, value in found.items()], found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
@@ -30,17 +46,7 @@ def main():
     lines = [f"# {args.title}", f"# bench {deck.as_posix()}, commit {commit()}, schematic",
              "# written by ragpll/record.py (make runs)"]
     def one(corner):
-        folder = spice.ROOT / "build" / "runs" / f"{deck.stem}_{corner}"
-        out = spice.run(spice.deck_with_cells(deck.read_text(), corner), folder)
-        found = [f"[{corner}]"] + [f"{name} = {value:.6g}" for name, value in spice.figures(out).items()]
-        if args.post:
-            env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(spice.CORNERS[corner]["vdd"]),
-                       SIGNOFF_CORNER=corner)
-            post = subprocess.run(args.post.split(), cwd=spice.ROOT, env=env, capture_output=True, text=True)
-            if post.returncode != 0:
-                raise SystemExit(f"{args.post} failed at {corner}:\n{post.stdout}{post.stderr}")
-            found += [f"{name} = {value:.6g}" for name, value in spice.figures(post.stdout).items()]
-        return found
+        return run_case(deck, corner, args.post)[0]
 
     # one ngspice process for each corner, each in its own folder
     with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:

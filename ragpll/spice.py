@@ -16,6 +16,16 @@ CORNERS = {
     "ff_cold": dict(process="ff", vdd=1.32, temp=-40, passive="bcs"),
 }
 
+# crossed cases, run once outside CI: fast devices at the low supply, slow ones at the
+# high supply, and passives crossed against the transistors
+CROSSINGS = {
+    "ff_hot_1v08": dict(process="ff", vdd=1.08, temp=100, passive="bcs"),
+    "ss_cold_1v32": dict(process="ss", vdd=1.32, temp=-40, passive="wcs"),
+    "ff_hot_wcs": dict(process="ff", vdd=1.32, temp=100, passive="wcs"),
+    "ss_cold_bcs": dict(process="ss", vdd=1.08, temp=-40, passive="bcs"),
+}
+ALL_CASES = {**CORNERS, **CROSSINGS}
+
 
 class SpiceError(RuntimeError):
     pass
@@ -23,7 +33,7 @@ class SpiceError(RuntimeError):
 
 def header(corner):
     """Model and corner lines, as signoff writes them for the same corner."""
-    c = CORNERS[corner]
+    c = ALL_CASES[corner]
     models = KIT / "models"
     lines = [
         f"* {corner}",

@@ -293,3 +293,18 @@ Fix: none yet. The bench needs the defined start of the offset and pfd benches (
 Symptom: in the clean-clone run of d6204d1 the divchain post stopped at ff_cold with "marks lie outside the edges", so divider_chain, ring_gap, range_floor, prescaler_swing and ceiling gave no value there. At tt the same deck at 1e-3 had matched the 1e-4 run.
 Cause: not examined yet; only the reltol had changed since the passing run of 4c0860a.
 Fix: divchain is back at reltol 1e-4, as in the passing run.
+
+## Switched vbp clamps cut the acquisition kicks
+Symptom: a wake at tt on 49f9855 that saved vbp and the clamp gates (1.3 us) showed the clamps toggling on every acquisition kick. A 13 ns DN pulse took vbp 90 mV above vctrl within 2 ns, the upper clamp then switched its whole current on and pulled vbp back to 25 mV, vbp wandered between 25 and 80 mV until the pulse ended, and afterwards it sat 15 mV below vctrl for about 30 ns. The integral of vbp minus vctrl over such a kick was about 0.6 V ns, against about 3 V ns without a clamp, and the loop rang at omega_n, keeping about 0.75 of its amplitude per cycle.
+Cause: the inverters made each clamp an on-off regulator with a delay, so it put about I_D on vbp as soon as the margin was crossed, overshot and pushed back after the pulse. The large-signal proportional path was left with a tenth or less of its gain, and the loop had little damping until the phase error was small.
+Fix: linear clamps, with the comparator node driving the switch directly. In a trial deck at tt (bias_gen, cp, the ring and the prescaler, vctrl held, 13 ns pulses) the clamp regulates at about 50 mV without oscillating or kicking back, and the integral over a 13 ns UP pulse grows by 30 to 40%.
+
+## Linear clamps on the old comparators leaked 5.6 uA
+Symptom: with the inverters removed, the floor bench at ff_hot gave vbp_clamp_na = 5607 against 1000 (49f9855 with the trial cell).
+Cause: the comparator nodes idled 0.2 V from their rails (lonode at 1.12 V, hinode at 0.22 V), where the switches at ff_hot are near threshold, and the two clamps fought each other.
+Fix: the device that wins each comparison in lock is wide, so that it runs near weak inversion and holds its node within about 0.15 V of the rail (on the lower clamp this needs a mirror from vctrl's sensing device), and the lower switch is 4 um wide. The floor bench at ff_hot gives 651 nA.
+
+## Linear clamp lagged a held UP at ss_cold
+Symptom: in the trial deck at ss_cold with UP held, vbp fell 75 to 85 mV below vctrl within 3 ns before the lower clamp caught it, and the ring's half swing fell to 0.15 to 0.24 V for a few cycles. A steady -64 mV gives 0.515 V, so the dip is the overshoot, not the clamp's level.
+Cause: pump 2 takes vbp down at about 65 mV/ns at ss_cold, and the 1 um comparator devices lagged by about 2 ns. Tripling their width and current did not help, because it leaves the current density and so the speed the same.
+Fix: the sensing paths at L = 0.3 um. The same trial deck then gives a smallest half swing of 0.398 V at ss_cold, and 0.429 V at tt.

@@ -36,7 +36,10 @@ xdn1t5 d1t5 vbn d1t6 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xdn1t6 d1t6 vbn d1t7 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xdn1t7 d1t7 vbn d1t8 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xdn1t8 d1t8 vbn vss vss sg13_lv_nmos w=14.1u l=0.5u ng=4
-xdn1 mir1 dnp d1s vss sg13_lv_nmos w=4u l=0.13u ng=2
+* The DN switch drains into d1x under a cascode, because on the mirror gate it sat
+* about 0.3 V above the UP switch's drain at vctrl and took 1.1 fC more a period.
+xdn1c mir1 d1cas d1x vss sg13_lv_nmos w=8u l=0.13u ng=4
+xdn1 d1x dnp d1s vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdn1b d1dummy dnn d1s vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdn1r d1s d1t1 vss rppd w=1e-6 l=6.5e-6 b=0
 
@@ -52,6 +55,17 @@ xu1da u1dummy u1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xu1db u1dummy u1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1da d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1db d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+
+* cascode gate at vctrl plus one cascode Vgs
+* A quarter-size half-buffer replica gives d1rep at vctrl, and a diode at a quarter of
+* the cascode's width, fed a few microamps, sits on it. Only a few millivolts of d1rep's
+* offset reach d1x, so the gate follows vctrl over corners and mismatch.
+xdn1rt d1rt vbn vss vss sg13_lv_nmos w=2u l=0.5u
+xdn1ri d1rep vdd d1rt vss sg13_lv_nmos w=2u l=0.13u
+xdn1rl d1rep d1rep vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xdn1rc d1rep vctrl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xdn1cd d1cas d1cas d1rep vss sg13_lv_nmos w=2u l=0.13u
+xdn1cp d1cas vss vdd vdd sg13_lv_pmos w=1u l=1.3u
 
 * pump 2 into vbp, y = 4.0 times pump 1, two-segment tails and the same switch density
 xup2t1 u2t1 vbn u2t2 vss sg13_lv_nmos w=14.3u l=0.5u ng=4

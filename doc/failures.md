@@ -293,3 +293,19 @@ Fix: none yet. The bench needs the defined start of the offset and pfd benches (
 Symptom: in the clean-clone run of d6204d1 the divchain post stopped at ff_cold with "marks lie outside the edges", so divider_chain, ring_gap, range_floor, prescaler_swing and ceiling gave no value there. At tt the same deck at 1e-3 had matched the 1e-4 run.
 Cause: not examined yet; only the reltol had changed since the passing run of 4c0860a.
 Fix: divchain is back at reltol 1e-4, as in the passing run.
+
+## Pump-1 DN packet larger than UP at every corner (partly fixed)
+Symptom: with the same pulse on both switch pairs, pump 1 gave more DN than UP charge. The offset bench at tt on c3d3615 gave a pumps' share of 27.4 ps mean and 9.4 ps sigma over 50 samples. In the offset deck on nominal devices with the cells of 49f9855 and vctrl at each corner's 1.0 GHz point (0.579 V at tt, 0.423 V at ss_hot and 0.797 V at ff_hot from the R3 operating-point record, the mirror started at its settled level), the share was 26.5, 69.1 and 59.5 ps.
+Cause: the DN switch drained into the mirror gate, which idles 0.34 to 0.40 V above vctrl because the mirror carries only about 1 uA on average in lock, while the UP switch drains into vctrl. In a trial copy whose DN switch drained into an ideal source at vctrl (its current copied into the mirror), the share at tt fell to 3.7 ps, and it moved by about 0.16 ps per millivolt of that drain voltage. Holding both off-side drains at vctrl as well changed nothing.
+Fix: on a4c5261 the DN switch drains into d1x under an NMOS cascode whose gate is a quarter-size half-buffer replica of vctrl plus one cascode Vgs, so d1x sits near vctrl while DN is on. The offset bench at tt on a4c5261 gives a pumps' share of 4.7 ps mean and 7.6 ps sigma (50 samples), and cp_mismatch at tt stays at -1.90 to 1.80 % at 3 sigma. On nominal devices in the same deck the share is 4.8 ps at tt, -14.1 ps at ss_hot and 25.0 ps at ff_hot. What is left comes from d1x floating up to about 0.3 V above vctrl between pulses, since the idle cascode carries no current, and from undershooting about 50 mV below vctrl early in the pulse.
+Tried on the nominal deck, and dropped:
+- Cascodes of 2 um and 4 um moved the residue between ss_hot and ff_hot without shrinking it (-47 and 15 ps, -24 and 22 ps).
+- A current source of 1/4 um for the cascode diode (weaker, lower cascode gate) gave -4.0 ps at tt but -69.0 ps at ss_hot and 13.1 ps at ff_hot. One of 2/1.3 um gave 7.5, 6.0 and 28.8 ps, so the diode current trades ss_hot against tt and leaves ff_hot near 25 ps.
+- 20 fF and 50 fF on d1x slowed its recovery so that the bench's settled-limit extension exceeded 5 ps (4.7 to 13 ps) at every corner, and 1 pF on d1x held it at 0.72 V at tt, too far above vctrl, and took more than 300 ns to settle.
+- Precharging d1x to the replica between pulses was not built. With the cascode gate held static, the precharge path draws a standing current from the mirror gate, which the mirror copies into vctrl. Switching the cascode gate instead has to turn it on before the DN switch, which the detector's single pulse cannot give.
+What remains open: the detector's own share has 12.8 ps sigma in the same run (mean -0.3 ps), so its 3 sigma of 38 ps alone is beyond the 30 ps row whatever the pumps do. The whole offset at tt on a4c5261 is 4.4 ps mean and 15.4 ps sigma (-41.9 to 50.7 ps at 3 sigma). The ff_hot residue near 25 ps also lands in the hold bench's phase_error row at that corner.
+
+## cp bench gives no value at ss_hot and ss_cold (not fixed)
+Symptom: the cp bench at ss_hot and ss_cold on a4c5261 printed no mismatch_pct for any of its 50 samples, because the DN-only current read negative (-47.5 to -53.8 uA at ss_hot, against 74.6 to 79.8 uA for UP). A nominal run with pump 1 as on 49f9855 reads the same -50.4 uA at ss_hot, so the cascode is not the cause.
+Cause: not confirmed. The bench holds vctrl at a fixed 0.55 V, and at ss_hot the DN mirror is conducting there (mirror gate at 0.63 V), so about 100 uA is drawn from vctrl elsewhere, most likely by the range floor, which is armed when vctrl lies above the slow corners' floor.
+Fix: none yet. The cp_mismatch row is judged at tt only. A reading at the slow corners needs vctrl at that corner's mid-window.

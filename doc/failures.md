@@ -307,5 +307,5 @@ What remains open: the detector's own share has 12.8 ps sigma in the same run (m
 
 ## cp bench gives no value at ss_hot and ss_cold (not fixed)
 Symptom: the cp bench at ss_hot and ss_cold on a4c5261 printed no mismatch_pct for any of its 50 samples, because the DN-only current read negative (-47.5 to -53.8 uA at ss_hot, against 74.6 to 79.8 uA for UP). A nominal run with pump 1 as on 49f9855 reads the same -50.4 uA at ss_hot, so the cascode is not the cause.
-Cause: not confirmed. The bench holds vctrl at a fixed 0.55 V, and at ss_hot the DN mirror is conducting there (mirror gate at 0.63 V), so about 100 uA is drawn from vctrl elsewhere, most likely by the range floor, which is armed when vctrl lies above the slow corners' floor.
+Cause: not confirmed. The bench holds vctrl at a fixed 0.55 V, and at ss_hot the DN mirror is conducting there (mirror gate at 0.63 V), so more than its own current is drawn from vctrl elsewhere, possibly by the range floor, which is armed when vctrl lies above the slow corners' floor.
 Fix: none yet. The cp_mismatch row is judged at tt only. A reading at the slow corners needs vctrl at that corner's mid-window.

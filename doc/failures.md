@@ -305,7 +305,7 @@ Tried on the nominal deck, and dropped:
 - Precharging d1x to the replica between pulses was not built. With the cascode gate held static, the precharge path draws a standing current from the mirror gate, which the mirror copies into vctrl. Switching the cascode gate instead has to turn it on before the DN switch, which the detector's single pulse cannot give.
 What remains open: the detector's own share has 12.8 ps sigma in the same run (mean -0.3 ps), so its 3 sigma of 38 ps alone is beyond the 30 ps row whatever the pumps do. The whole offset at tt on a4c5261 is 4.4 ps mean and 15.4 ps sigma (-41.9 to 50.7 ps at 3 sigma). The ff_hot residue near 25 ps also lands in the hold bench's phase_error row at that corner.
 
-## cp bench gives no value at ss_hot and ss_cold (not fixed)
+## cp bench off its mid-window at the slow and fast corners (not fixed)
 Symptom: the cp bench at ss_hot and ss_cold on a4c5261 printed no mismatch_pct for any of its 50 samples, because the DN-only current read negative (-47.5 to -53.8 uA at ss_hot, against 74.6 to 79.8 uA for UP). A nominal run with pump 1 as on 49f9855 reads the same -50.4 uA at ss_hot, so the cascode is not the cause.
 Cause: not confirmed. The bench holds vctrl at a fixed 0.55 V, and at ss_hot the DN mirror is conducting there (mirror gate at 0.63 V), so more than its own current is drawn from vctrl elsewhere, possibly by the range floor, which is armed when vctrl lies above the slow corners' floor.
-Fix: none yet. The cp_mismatch row is judged at tt only. A reading at the slow corners needs vctrl at that corner's mid-window.
+Fix: none yet. The cp_mismatch row is judged at tt only. At ff_hot the bench on a4c5261 gives mismatch_pct of -190.5 to -10.1 % over 50 samples (UP 5.5 to 112.7 uA, DN 124.6 to 230.4 uA), and a nominal run reads -186.6 % with pump 1 as on 49f9855 and -185.6 % on a4c5261, since 0.55 V lies at the bottom of that corner's 0.551 to 0.861 V window. A reading away from tt needs vctrl at that corner's mid-window.

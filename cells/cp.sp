@@ -38,7 +38,9 @@ xdn1t7 d1t7 vbn d1t8 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xdn1t8 d1t8 vbn vss vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 * The DN switch drains into d1x under a cascode, because on the mirror gate it sat
 * about 0.3 V above the UP switch's drain at vctrl and took 1.1 fC more a period.
-xdn1c mir1 d1cas d1x vss sg13_lv_nmos w=8u l=0.13u ng=4
+* At 8 um the cascode's source sat low enough that DN ran out of headroom before UP
+* and ended the window at vctrl = 0.359 V at ss_hot, so it is twice as wide.
+xdn1c mir1 d1cas d1x vss sg13_lv_nmos w=16u l=0.13u ng=8
 xdn1 d1x dnp d1s vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdn1b d1dummy dnn d1s vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdn1r d1s d1t1 vss rppd w=1e-6 l=6.5e-6 b=0

@@ -59,7 +59,7 @@ xd1da d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1db d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 
 * cascode gate at vctrl plus one cascode Vgs
-* A quarter-size half-buffer replica gives d1rep at vctrl, and a diode at a quarter of
+* A quarter-size half-buffer replica gives d1rep at vctrl, and a diode at an eighth of
 * the cascode's width, fed a few microamps, sits on it. Only a few millivolts of d1rep's
 * offset reach d1x, so the gate follows vctrl over corners and mismatch.
 xdn1rt d1rt vbn vss vss sg13_lv_nmos w=2u l=0.5u

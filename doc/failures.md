@@ -309,3 +309,8 @@ What remains open: the detector's own share has 12.8 ps sigma in the same run (m
 Symptom: the cp bench at ss_hot and ss_cold on a4c5261 printed no mismatch_pct for any of its 50 samples, because the DN-only current read negative (-47.5 to -53.8 uA at ss_hot, against 74.6 to 79.8 uA for UP). A nominal run with pump 1 as on 49f9855 reads the same -50.4 uA at ss_hot, so the cascode is not the cause.
 Cause: not confirmed. The bench holds vctrl at a fixed 0.55 V, and at ss_hot the DN mirror is conducting there (mirror gate at 0.63 V), so more than its own current is drawn from vctrl elsewhere, possibly by the range floor, which is armed when vctrl lies above the slow corners' floor.
 Fix: none yet. The cp_mismatch row is judged at tt only. At ff_hot the bench on a4c5261 gives mismatch_pct of -190.5 to -10.1 % over 50 samples (UP 5.5 to 112.7 uA, DN 124.6 to 230.4 uA), and a nominal run reads -186.6 % with pump 1 as on 49f9855 and -185.6 % on a4c5261, since 0.55 V lies at the bottom of that corner's 0.551 to 0.861 V window. A reading away from tt needs vctrl at that corner's mid-window.
+
+## Cascoded DN ends the window early at ss_hot
+Symptom: the vco bench at ss_hot on a4c5261 gave vco_high 1089.5 MHz against at least 1100, with the window's top at vctrl = 0.359 V. On 4c0860a it was 1161.2 MHz with the top at 0.336 V. The same bench on a4c5261 met both rows at ff_hot (581.1 and 2105.5 MHz) and ss_cold (103.6 and 1140.1 MHz).
+Cause: under the 8 um cascode d1x sits a little below vctrl while DN is on, so the DN switch and its tail have less headroom than UP's and DN falls below 90 % of x times the replica's current first.
+Fix: the cascode is 16 um (468ba28), and vco_high at ss_hot is back at 1161.2 MHz. On nominal devices in the offset deck the pumps' share moves to 7.9 ps at tt and 0.1 ps at ss_hot, while at ff_hot the settled-limit extension goes above 5 ps and the bench prints no offset.

@@ -314,3 +314,4 @@ Fix: none yet. The cp_mismatch row is judged at tt only. At ff_hot the bench on 
 Symptom: the vco bench at ss_hot on a4c5261 gave vco_high 1089.5 MHz against at least 1100, with the window's top at vctrl = 0.359 V. On 4c0860a it was 1161.2 MHz with the top at 0.336 V. The same bench on a4c5261 met both rows at ff_hot (581.1 and 2105.5 MHz) and ss_cold (103.6 and 1140.1 MHz).
 Cause: under the 8 um cascode d1x sits a little below vctrl while DN is on, so the DN switch and its tail have less headroom than UP's and DN falls below 90 % of x times the replica's current first.
 Fix: the cascode is 16 um (468ba28), and vco_high at ss_hot is back at 1161.2 MHz. On nominal devices in the offset deck the pumps' share moves to 7.9 ps at tt and 0.1 ps at ss_hot, while at ff_hot the settled-limit extension goes above 5 ps and the bench prints no offset.
+On 468ba28 the offset bench at tt gives a pumps' share of 8.0 ps mean and 7.6 ps sigma and a whole offset of -38.7 to 53.8 ps at 3 sigma (50 samples), and cp_mismatch at tt is -2.15 to 1.55 %, inside 3 % but past the 2 % pump budget on its low side.

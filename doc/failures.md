@@ -293,3 +293,18 @@ Fix: none yet. The bench needs the defined start of the offset and pfd benches (
 Symptom: in the clean-clone run of d6204d1 the divchain post stopped at ff_cold with "marks lie outside the edges", so divider_chain, ring_gap, range_floor, prescaler_swing and ceiling gave no value there. At tt the same deck at 1e-3 had matched the 1e-4 run.
 Cause: not examined yet; only the reltol had changed since the passing run of 4c0860a.
 Fix: divchain is back at reltol 1e-4, as in the passing run.
+
+## CMOS reset from the pump-side outputs was slower (not fixed)
+Symptom: a reset gate made of two series PMOS pairs on upn and dnn, a sink on vdd and two inverters gave a reset overlap of 0.85 ns at tt and 1.81 ns at ss_cold, against 0.66 ns at tt for the CML AND in the same trial deck (the pfd bench's sources and pump load at a 20 ns reference period, 49f9855 with the trial cell).
+Cause: the PMOS gates only ever see the CML swing below vdd, which leaves them little overdrive, so the pull-up took about 0.5 ns to trip the first inverter. Their gate load and the matching dummies on upp and dnp also delayed the slave's rising edge by about 140 ps.
+Fix: none. A CMOS reset needs a level shift in front of it, which costs the current we are trying to save.
+
+## Direct slave clear made runt pulses (not fixed)
+Symptom: with the slave's clear pair moved under its clock pair, so that rst clears the slave in one stage, the overlap fell to 0.46 ns at tt in the same trial deck, but UP peaked at 394 mV of differential against a 645 mV swing, and rst fell 23 ps before the master crossed.
+Cause: with only the AND and the slave left in the reset loop, the loop is shorter than the time the loaded slave output needs to reach its full swing. The master also loses the race described under "Slave cleared before its master" again.
+Fix: none. The clear stays under the slave's hold pair.
+
+## Short loads slowed the cold corner (not fixed)
+Symptom: every load of the detector at L = 0.13 um and half the width shortened the reset overlap from 642 to 532 ps at tt but lengthened it from 1092 to 1423 ps at ss_cold (pfd bench, 49f9855 with the trial cell). The held swing at ss_cold grew from 652 to 715 mV, and the operating point of the trial deck at ss_cold failed.
+Cause: vbl comes from a replica with 0.3 um loads, and short loads on vbl do not carry the same current at the same drop across corners, so the swing and the output time constant no longer track the replica.
+Fix: none. The loads stay at the replica's length. The levers left are more slave current, which the power budget does not allow, and a smaller switch load in the pumps.

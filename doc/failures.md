@@ -330,3 +330,18 @@ Fix: the device that wins each comparison in lock is wide, so that it runs near 
 Symptom: in the trial deck at ss_cold with UP held, vbp fell 75 to 85 mV below vctrl within 3 ns before the lower clamp caught it, and the ring's half swing fell to 0.15 to 0.24 V for a few cycles. A steady -64 mV gives 0.515 V, so the dip is the overshoot, not the clamp's level.
 Cause: pump 2 takes vbp down at about 65 mV/ns at ss_cold, and the 1 um comparator devices lagged by about 2 ns. Tripling their width and current did not help, because it leaves the current density and so the speed the same.
 Fix: the sensing paths at L = 0.3 um. The same trial deck then gives a smallest half swing of 0.398 V at ss_cold, and 0.429 V at tt.
+
+## CMOS reset from the pump-side outputs was slower (not fixed)
+Symptom: a reset gate made of two series PMOS pairs on upn and dnn, a sink on vdd and two inverters gave a reset overlap of 0.85 ns at tt and 1.81 ns at ss_cold, against 0.66 ns at tt for the CML AND in the same trial deck (the pfd bench's sources and pump load at a 20 ns reference period, 49f9855 with the trial cell).
+Cause: the PMOS gates only ever see the CML swing below vdd, which leaves them little overdrive, so the pull-up took about 0.5 ns to trip the first inverter. Their gate load and the matching dummies on upp and dnp also delayed the slave's rising edge by about 140 ps.
+Fix: none. A CMOS reset needs a level shift in front of it, which costs the current we are trying to save.
+
+## Direct slave clear made runt pulses (not fixed)
+Symptom: with the slave's clear pair moved under its clock pair, so that rst clears the slave in one stage, the overlap fell to 0.46 ns at tt in the same trial deck, but UP peaked at 394 mV of differential against a 645 mV swing, and rst fell 23 ps before the master crossed.
+Cause: with only the AND and the slave left in the reset loop, the loop is shorter than the time the loaded slave output needs to reach its full swing. The master also loses the race described under "Slave cleared before its master" again.
+Fix: none. The clear stays under the slave's hold pair.
+
+## Short loads slowed the cold corner (not fixed)
+Symptom: every load of the detector at L = 0.13 um and half the width shortened the reset overlap from 642 to 532 ps at tt but lengthened it from 1092 to 1423 ps at ss_cold (pfd bench, 49f9855 with the trial cell). The held swing at ss_cold grew from 652 to 715 mV, and the operating point of the trial deck at ss_cold failed.
+Cause: vbl comes from a replica with 0.3 um loads, and short loads on vbl do not carry the same current at the same drop across corners, so the swing and the output time constant no longer track the replica.
+Fix: none. The loads stay at the replica's length. The levers left are more slave current, which the power budget does not allow, and a smaller switch load in the pumps.

@@ -37,8 +37,11 @@ def main():
     # Counts from the first fb on, through both holds. fb lags the ring by the converter
     # and the counters, which is more than a ring cycle at the ceiling, so each fb is
     # traced back to the prescaler edge before it and that edge to the ring edge before it.
-    start = measure.preceding(prescaler, fb)
-    counts, residue = measure.phase_counts(ring, prescaler[start])
+    # A mark before the ring's first edge (the prescaler free-runs while the bias comes up)
+    # or after its last (an fb in the run's last ring cycle) has no ring phase to read.
+    marks = prescaler[measure.preceding(prescaler, fb)]
+    marks = marks[(marks >= ring[0]) & (marks <= ring[-1])]
+    counts, residue = measure.phase_counts(ring, marks)
     if residue > 0.35:
         raise SystemExit(f"the prescaler moved by {residue:.2f} ring cycles against the ring: count is ambiguous")
     print(f"chain_periods = {counts.size}")

@@ -291,8 +291,8 @@ Fix: none yet. The bench needs the defined start of the offset and pfd benches (
 
 ## divchain at reltol 1e-3 failed at ff_cold
 Symptom: in the clean-clone run of d6204d1 the divchain post stopped at ff_cold with "marks lie outside the edges", so divider_chain, ring_gap, range_floor, prescaler_swing and ceiling gave no value there. At tt the same deck at 1e-3 had matched the 1e-4 run.
-Cause: not examined yet; only the reltol had changed since the passing run of 4c0860a.
-Fix: divchain is back at reltol 1e-4, as in the passing run.
+Cause: found later on 002456e at ff_cold (reltol 1e-4). The last fb came 0.5 ns before the end of the run, and the prescaler edge it was traced back to lay after the ring's last edge, so the ring's phase could not be read there. The same can happen at the start, where the prescaler free-runs while the bias comes up and its edges precede the ring's first.
+Fix: divchain is back at reltol 1e-4, and its post counts only the fb periods whose marks lie within the ring's edges. On 002456e at ff_cold that gives 18 periods with no miscount, and the figures at the other four corners did not change.
 
 ## Pump-1 DN packet larger than UP at every corner (partly fixed)
 Symptom: with the same pulse on both switch pairs, pump 1 gave more DN than UP charge. The offset bench at tt on c3d3615 gave a pumps' share of 27.4 ps mean and 9.4 ps sigma over 50 samples. In the offset deck on nominal devices with the cells of 49f9855 and vctrl at each corner's 1.0 GHz point (0.579 V at tt, 0.423 V at ss_hot and 0.797 V at ff_hot from the R3 operating-point record, the mirror started at its settled level), the share was 26.5, 69.1 and 59.5 ps.

@@ -2,20 +2,23 @@
 
 * clocked CML latch at s = 1/2, transparent while ckp is high
 .subckt prescaler_latch vdd vss vbn vbp ckp ckn dp dn qp qn
-xtail tail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2       ; unit tail / 2, so the swing is vdd - vctrl at half the current
+xtail tail vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2       ; unit tail / 2
 xckp track ckp tail vss sg13_lv_nmos w=4u l=0.13u ng=2     ; switched in triode by full CML levels, minimum L
 xckn hold ckn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdp qn dp track vss sg13_lv_nmos w=4u l=0.13u ng=2         ; unit pair / 2
 xdn qp dn track vss sg13_lv_nmos w=4u l=0.13u ng=2
-* The hold pair is a quarter of the data pair. While the clock crosses it fights the
-* data pair and loads the outputs, and at 1u it still regenerates in hold at every
-* corner (40 uA/um at the balance point, gm/ID near 8.6 /V).
-xhp qn qp hold vss sg13_lv_nmos w=1u l=0.13u
-xhn qp qn hold vss sg13_lv_nmos w=1u l=0.13u
-xdiodn qn qn vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2         ; unit load / 2
-xctrln qn vbp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
-xdiodp qp qp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
-xctrlp qp vbp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
+* The hold pair is half the data pair. At a quarter the latch ran faster free but lost
+* its state in hold once a held pump pulled vbp 70 mV below vctrl, and the prescaler
+* then divided by 2 to 3 near the ceiling.
+xhp qn qp hold vss sg13_lv_nmos w=2u l=0.13u
+xhn qp qn hold vss sg13_lv_nmos w=2u l=0.13u
+* Loads at minimum length carry about twice the current per width of the ring's 0.3 um
+* loads (1.9 to 2.1 times for |VGS| of 0.55 to 0.7 V), so half the width keeps the
+* ring's swing on far less capacitance.
+xdiodn qn qn vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2
+xctrln qn vbp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2
+xdiodp qp qp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2
+xctrlp qp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2
 cwqn qn vss 2f
 cwqp qp vss 2f
 .ends prescaler_latch
@@ -27,12 +30,12 @@ xckp track ckp tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 xckn hold ckn tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 xdp qn dp track vss sg13_lv_nmos w=8u l=0.13u ng=4         ; unit pair
 xdn qp dn track vss sg13_lv_nmos w=8u l=0.13u ng=4
-xhp qn qp hold vss sg13_lv_nmos w=2u l=0.13u               ; data pair / 4, as in the half latch
-xhn qp qn hold vss sg13_lv_nmos w=2u l=0.13u
-xdiodn qn qn vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4        ; unit load
-xctrln qn vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
-xdiodp qp qp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
-xctrlp qp vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
+xhp qn qp hold vss sg13_lv_nmos w=4u l=0.13u               ; data pair / 2, as in the half latch
+xhn qp qn hold vss sg13_lv_nmos w=4u l=0.13u
+xdiodn qn qn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4         ; short load at unit scale
+xctrln qn vbp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4
+xdiodp qp qp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4
+xctrlp qp vbp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4
 cwqn qn vss 2f
 cwqp qp vss 2f
 .ends prescaler_latch_unit
@@ -48,12 +51,12 @@ xbn right bn track vss sg13_lv_nmos w=4u l=0.13u ng=2
 xap qn ap left vss sg13_lv_nmos w=4u l=0.13u ng=2          ; unit pair / 2
 xan qp an left vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdummy qp vdd right vss sg13_lv_nmos w=4u l=0.13u ng=2     ; keeps the b-low branch at the same stack height
-xhp qn qp hold vss sg13_lv_nmos w=1u l=0.13u               ; data pair / 4, as in the plain latch
-xhn qp qn hold vss sg13_lv_nmos w=1u l=0.13u
-xdiodn qn qn vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2         ; unit load / 2
-xctrln qn vbp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
-xdiodp qp qp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
-xctrlp qp vbp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
+xhp qn qp hold vss sg13_lv_nmos w=2u l=0.13u               ; data pair / 2, as in the plain latch
+xhn qp qn hold vss sg13_lv_nmos w=2u l=0.13u
+xdiodn qn qn vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2         ; short load, as in the plain latch
+xctrln qn vbp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2
+xdiodp qp qp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2
+xctrlp qp vbp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2
 cwqn qn vss 2f
 cwqp qp vss 2f
 .ends prescaler_andlatch
@@ -64,10 +67,10 @@ cwqp qp vss 2f
 xtail cktail vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4     ; unit tail, drives twelve clock gates
 xinp ckn inp cktail vss sg13_lv_nmos w=4u l=0.13u ng=2     ; half the unit pair, so p0 sees the converters' input load
 xinn ckp inn cktail vss sg13_lv_nmos w=4u l=0.13u ng=2
-xdiodn ckn ckn vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4      ; unit load
-xctrln ckn vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
-xdiodp ckp ckp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
-xctrlp ckp vbp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
+xdiodn ckn ckn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4      ; short load at unit scale
+xctrln ckn vbp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4
+xdiodp ckp ckp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4
+xctrlp ckp vbp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4
 cwckn ckn vss 5f
 cwckp ckp vss 5f
 

@@ -7,11 +7,11 @@ xckp track ckp tail vss sg13_lv_nmos w=4u l=0.13u ng=2     ; switched in triode 
 xckn hold ckn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdp qn dp track vss sg13_lv_nmos w=4u l=0.13u ng=2         ; unit pair / 2
 xdn qp dn track vss sg13_lv_nmos w=4u l=0.13u ng=2
-* The hold pair is half the data pair. At a quarter the latch ran faster free but lost
-* its state in hold once a held pump pulled vbp 70 mV below vctrl, and the prescaler
-* then divided by 2 to 3 near the ceiling.
-xhp qn qp hold vss sg13_lv_nmos w=2u l=0.13u
-xhn qp qn hold vss sg13_lv_nmos w=2u l=0.13u
+* The hold pair is three quarters of the data pair. A held pump pulls vbp up to 160 mV
+* below vctrl, which lowers the load resistance, and a weaker hold pair then stops
+* holding near the ceiling, where the prescaler runs at its own free rate.
+xhp qn qp hold vss sg13_lv_nmos w=3u l=0.13u
+xhn qp qn hold vss sg13_lv_nmos w=3u l=0.13u
 * Loads at minimum length carry about twice the current per width of the ring's 0.3 um
 * loads (1.9 to 2.1 times for |VGS| of 0.55 to 0.7 V), so half the width keeps the
 * ring's swing on far less capacitance.
@@ -30,8 +30,8 @@ xckp track ckp tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 xckn hold ckn tail vss sg13_lv_nmos w=8u l=0.13u ng=4
 xdp qn dp track vss sg13_lv_nmos w=8u l=0.13u ng=4         ; unit pair
 xdn qp dn track vss sg13_lv_nmos w=8u l=0.13u ng=4
-xhp qn qp hold vss sg13_lv_nmos w=4u l=0.13u               ; data pair / 2, as in the half latch
-xhn qp qn hold vss sg13_lv_nmos w=4u l=0.13u
+xhp qn qp hold vss sg13_lv_nmos w=6u l=0.13u               ; 3/4 of the data pair, as in the half latch
+xhn qp qn hold vss sg13_lv_nmos w=6u l=0.13u
 xdiodn qn qn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4         ; short load at unit scale
 xctrln qn vbp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4
 xdiodp qp qp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=4
@@ -51,8 +51,8 @@ xbn right bn track vss sg13_lv_nmos w=4u l=0.13u ng=2
 xap qn ap left vss sg13_lv_nmos w=4u l=0.13u ng=2          ; unit pair / 2
 xan qp an left vss sg13_lv_nmos w=4u l=0.13u ng=2
 xdummy qp vdd right vss sg13_lv_nmos w=4u l=0.13u ng=2     ; keeps the b-low branch at the same stack height
-xhp qn qp hold vss sg13_lv_nmos w=2u l=0.13u               ; data pair / 2, as in the plain latch
-xhn qp qn hold vss sg13_lv_nmos w=2u l=0.13u
+xhp qn qp hold vss sg13_lv_nmos w=3u l=0.13u               ; 3/4 of the data pair, as in the plain latch
+xhn qp qn hold vss sg13_lv_nmos w=3u l=0.13u
 xdiodn qn qn vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2         ; short load, as in the plain latch
 xctrln qn vbp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2
 xdiodp qp qp vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2

@@ -293,3 +293,8 @@ Fix: none yet. The bench needs the defined start of the offset and pfd benches (
 Symptom: in the clean-clone run of d6204d1 the divchain post stopped at ff_cold with "marks lie outside the edges", so divider_chain, ring_gap, range_floor, prescaler_swing and ceiling gave no value there. At tt the same deck at 1e-3 had matched the 1e-4 run.
 Cause: not examined yet; only the reltol had changed since the passing run of 4c0860a.
 Fix: divchain is back at reltol 1e-4, as in the passing run.
+
+## Quarter-width hold pairs lost counts near the ceiling
+Symptom: with the gates merged into the latches, hold pairs at a quarter of the data pair and the ring's 0.3 um loads, the prescaler bench at tt gave a worst speed ratio of 1.675 (commit 0fb357c), 1.814 at ss_hot and 1.583 at ff_cold. divchain at tt on the same commit then found prescaler periods of 2 to 3 ring cycles from 222 ns on, while UP was held and the ring passed 1.3 GHz with vbp 60 to 110 mV below vctrl. Its post stopped with "a mark comes before the first edge", because the divider's first fb came at 62.7 ns, before the ring had started.
+Cause: vbp below vctrl lowers the load resistance, and a 1 um hold pair then has a loop gain below one in hold. The latches stop holding, and the prescaler runs at its own free rate whatever the ring does. The prescaler bench could not see it, because it holds vbp at vctrl. The same shows in a trial deck with the biases set directly and vbp 70 mV below the replica's output, where the prescaler divided by 3.49 instead of 4 with a 1.74 GHz ring. The early fb comes from the prescaler running free at low swing while the bias starts and the ring is still at rest. The converter turns those cycles into div_clk edges, as it did on f7e0179 (first fb at 80.9 ns there).
+Fix: hold pairs at half the data pair, which divide by 4 up to a 2.7 GHz ring with vbp 110 mV low in the trial deck. At 1.5 um they failed at that point (2.56 instead of 4). The speed lost to the stronger hold was won back with minimum-length loads at half the width (commit f5d6a0f).

@@ -297,4 +297,14 @@ Fix: divchain is back at reltol 1e-4, as in the passing run.
 ## Quarter-width hold pairs lost counts near the ceiling
 Symptom: with the gates merged into the latches, hold pairs at a quarter of the data pair and the ring's 0.3 um loads, the prescaler bench at tt gave a worst speed ratio of 1.675 (commit 0fb357c), 1.814 at ss_hot and 1.583 at ff_cold. divchain at tt on the same commit then found prescaler periods of 2 to 3 ring cycles from 222 ns on, while UP was held and the ring passed 1.3 GHz with vbp 60 to 110 mV below vctrl. Its post stopped with "a mark comes before the first edge", because the divider's first fb came at 62.7 ns, before the ring had started.
 Cause: vbp below vctrl lowers the load resistance, and a 1 um hold pair then has a loop gain below one in hold. The latches stop holding, and the prescaler runs at its own free rate whatever the ring does. The prescaler bench could not see it, because it holds vbp at vctrl. The same shows in a trial deck with the biases set directly and vbp 70 mV below the replica's output, where the prescaler divided by 3.49 instead of 4 with a 1.74 GHz ring. The early fb comes from the prescaler running free at low swing while the bias starts and the ring is still at rest. The converter turns those cycles into div_clk edges, as it did on f7e0179 (first fb at 80.9 ns there).
-Fix: hold pairs at half the data pair, which divide by 4 up to a 2.7 GHz ring with vbp 110 mV low in the trial deck. At 1.5 um they failed at that point (2.56 instead of 4). The speed lost to the stronger hold was won back with minimum-length loads at half the width (commit f5d6a0f).
+Fix: hold pairs at half the data pair, which divide by 4 up to a 2.7 GHz ring with vbp 110 mV low in the trial deck. At 1.5 um they failed at that point (2.56 instead of 4). Minimum-length loads at half the width won back part of the speed (commit f5d6a0f). That was not enough either, see the next entry.
+
+## Half-width hold pairs are slow at ss_hot and still miscount at the ceiling (not fixed)
+Symptom: with minimum-length loads and hold pairs at half the data pair (commit f5d6a0f), the prescaler bench gave a worst ratio of 1.481 at tt (1.552 at 1.0 GHz, 1.975 at 1.5 GHz, 0.998 mW at 1.0 GHz) but only 1.180 at ss_hot. divchain at tt on the same commit gave 2 miscounts (38 ring cycles instead of 39). Both came from prescaler periods of 3 ring cycles, at 339 and 350 ns, near the end of the UP hold, where the ring was close to its 2589 MHz ceiling and vbp was up to 161 mV below vctrl.
+Cause: the prescaler's free rate falls steeply as the hold pair grows, while a held pump's vbp offset needs a stronger hold pair. In a trial deck at tt with a 1.74 GHz ring and vbp 70 mV low, the minimum-length loads gave a ratio of 1.76 with 2 um hold pairs and 1.18 with 4 um. The prescaler bench cannot see the hold failure, because its free copy and its driven copy both run with vbp at vctrl.
+Fix: none yet. Hold pairs at three quarters of the data pair are the next trial (commit 41efc64). A latch whose hold strength does not fall with vbp would break the trade.
+
+## Prescaler bench's high point sits on the ceiling pull-up (not fixed)
+Symptom: at tt the high point printed ratio_mc0_high = 3.63 and ratio_mc1_high = 4.49 (commit f5d6a0f), and 3.95 and 4.53 on 0fb357c, although the prescaler divided exactly by 4 and 5 in a saved run of 0fb357c.
+Cause: with the swing at 0.78 V, vctrl is set below the ceiling's trip point, and the ceiling pull-up in bias_gen pushes it up against the 1 kohm source. vctrl sat at 0.457 V instead of 0.42 V for the first 30 ns and then hunted between 0.430 and 0.439 V, so the ring ran at 1488 MHz while the input period was measured and near 1610 MHz later.
+Fix: none yet. The speed ratio is not affected, because the ring and the free copy are read in the same window, but the high point should sit below the ceiling.

@@ -308,3 +308,8 @@ Fix: none yet. Hold pairs at three quarters of the data pair are the next trial 
 Symptom: at tt the high point printed ratio_mc0_high = 3.63 and ratio_mc1_high = 4.49 (commit f5d6a0f), and 3.95 and 4.53 on 0fb357c, although the prescaler divided exactly by 4 and 5 in a saved run of 0fb357c.
 Cause: with the swing at 0.78 V, vctrl is set below the ceiling's trip point, and the ceiling pull-up in bias_gen pushes it up against the 1 kohm source. vctrl sat at 0.457 V instead of 0.42 V for the first 30 ns and then hunted between 0.430 and 0.439 V, so the ring ran at 1488 MHz while the input period was measured and near 1610 MHz later.
 Fix: none yet. The speed ratio is not affected, because the ring and the free copy are read in the same window, but the high point should sit below the ceiling.
+
+## Three-quarter hold pairs divide exactly but are too slow (not fixed)
+Symptom: with hold pairs at three quarters of the data pair (commit 41efc64), the prescaler bench at tt gave a worst ratio of 1.248 (1.284 at 1.0 GHz, 1.533 at 1.5 GHz, 1.002 mW). In divchain at tt every prescaler period held 4 or 5 ring cycles in the 4-4-4-4-4-4-5-5-5 pattern of M = 39 from the ring's start to the end, through both holds, but the post stopped with "marks lie outside the edges".
+Cause: the post's failure is the early fb of the quarter-width entry. The prescaler runs free at low swing before the ring starts, and the first fb (66.6 ns) came before the first ring edge (67.2 ns).
+Fix: none yet in the prescaler. The post must count from the first fb after the ring's first edge.

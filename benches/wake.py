@@ -20,6 +20,7 @@ def main():
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
     vdd = spice.CORNERS[args.corner]["vdd"]
+    made_on = record.commit()
     folder = spice.ROOT / "build" / "runs" / f"wake_{args.corner}"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -47,7 +48,7 @@ wrdata wake.txt v(ref) v(fb) v(clk_out) v(xtop.vctrl) v(xtop.vbp)
     clk = measure.crossings(time, wave["clk_out"], vdd / 2)
     starts, freqs = measure.period_frequencies(clk, ref)
     lines = [f"# transistor wake at M = 40, {args.corner}: power-down release at {RELEASE * 1e9:.0f} ns, reference running",
-             f"# benches/wake.py, commit {record.commit()}, schematic",
+             f"# benches/wake.py, commit {made_on}, schematic",
              "# written by benches/wake.py (make wake)"]
     lines.append(f"f_peak_period_mhz = {freqs.max() / 1e6:.1f}")
     lines.append(f"f_last_period_mhz = {freqs[-1] / 1e6:.3f}")

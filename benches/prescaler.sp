@@ -1,6 +1,6 @@
 * prescaler: 4/5 counts driven by the ring at three points of its range, and its free-running speed
 .option method=gear reltol=1e-4 seed=1
-.param lowic=0.6 swing=0.55 vbnstart=0.47
+.param lowic=0.6
 .csparam vsupply={vdd}
 
 * supplies, split so the prescaler's current can be read
@@ -10,7 +10,7 @@ vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
 * vctrl held through a source resistance
-vset vctrlsrc 0 {vdd - swing}
+vset vctrlsrc 0 0.555
 rset vctrlsrc vctrl 1k
 cvctrl vctrl 0 20f
 
@@ -42,11 +42,11 @@ xfree vdd 0 vbn vbp rest rest mcfree freep freen prescaler
 cfreep freep 0 10f
 cfreen freen 0 10f
 
-* Bias nets and the start-up latch start at their running state. vbp and vbl
-* sit at vctrl, and vbn starts at the tt value of each point and settles well before
-* the first measure at 12 ns. With nodesets alone the operating point failed at
-* ff_cold and fell back to ngspice's transient one, which did not finish.
-.ic v(vbn)={vbnstart} v(vbp)={vdd - swing} v(vbl)={vdd - swing}
+* Bias guesses for the operating point. With vbn alone it failed at some
+* vctrl values and fell back to ngspice's transient operating point, which
+* did not finish.
+.nodeset v(vbn)=0.6 v(vbp)=0.6 v(vbl)=0.6
+* bias_gen handed off: its start-up latch set
 .nodeset v(xbias.xcore.started)={vdd} v(xbias.xcore.stb)=0 v(xbias.xcore.en)=0
 
 * The ring gets a differential start, because from 0 V it can settle into
@@ -57,26 +57,17 @@ cfreen freen 0 10f
 .ic v(xpre.m2p)={lowic} v(xpre.m2n)={vdd} v(outn)={lowic} v(outp)={vdd}
 .ic v(xpre.m3p)={lowic} v(xpre.m3n)={vdd} v(xpre.q3p)={lowic} v(xpre.q3n)={vdd}
 
-* The free-running copy starts in the same state rather than balanced, so it does not
-* wait on numerical noise to start.
-.ic v(xfree.m1p)={lowic} v(xfree.m1n)={vdd} v(xfree.q1p)={lowic} v(xfree.q1n)={vdd}
-.ic v(xfree.m2p)={lowic} v(xfree.m2n)={vdd} v(freen)={lowic} v(freep)={vdd}
-.ic v(xfree.m3p)={lowic} v(xfree.m3n)={vdd} v(xfree.q3p)={lowic} v(xfree.q3n)={vdd}
-
 .control
 save v(p0) v(n0) v(outp) v(outn) v(freep) v(freen) v(vbn) i(vpre)
 
-* vctrl set by the load swing vdd - vctrl, near 0.56, 0.97 and 1.5 GHz at tt,
-* with vbn's start at its tt value
+* vctrl set by the load swing vdd - vctrl, near 0.5, 1.0 and 1.7 GHz at tt
 set swings = ( 0.55 0.645 0.78 )
-set vbnstarts = ( 0.47 0.57 0.69 )
 set index = 1
 * worst speed ratio, kept in the const plot across the runs
 let ratio_min = 99
 foreach point low nominal high
-  alterparam swing = $swings[$index]
-  alterparam vbnstart = $vbnstarts[$index]
-  reset
+  let volts = vsupply - $swings[$index]
+  alter vset dc = $&volts
   tran 5p 165n 0 10p
 
   * input period over twenty cycles
@@ -112,17 +103,14 @@ foreach point low nominal high
   meas tran vbnlevel avg v(vbn) from=12n to=60n
   echo "vbn_{$point} = $&vbnlevel"
 
-  * worst of the output periods inside each mode's window, counted in input cycles
-  * mc rises at 62 ns, so a divide-by-4 period must end before then. Eight
-  * divide-by-5 periods at the low point end near 152 ns, hence the 165 ns run.
+  * worst of eight output periods, counted in input cycles
+  * Eight divide-by-5 periods at the low point end near 152 ns, hence the 165 ns run.
   foreach mode 0 1
     if $mode = 0
       set td = 12n
-      let window_end = 62n
       let nominal = 4
     else
       set td = 72n
-      let window_end = 165n
       let nominal = 5
     end
     let worst = nominal
@@ -134,7 +122,7 @@ foreach point low nominal high
       meas tran ta when v(outp)=v(outn) rise=$&k td=$td
       let kb = k + 1
       meas tran tb when v(outp)=v(outn) rise=$&kb td=$td
-      if ta > 0 & tb > ta & tb < window_end & tin > 0
+      if ta > 0 & tb > ta & tin > 0
         let ratio = (tb - ta) / tin
         if abs(ratio - nominal) > abs(worst - nominal)
           let worst = ratio
@@ -143,7 +131,7 @@ foreach point low nominal high
       end
       let k = k + 1
     end
-    if found >= 4
+    if found = 8
       echo "ratio_mc{$mode}_{$point} = $&worst"
     end
   end
@@ -169,10 +157,9 @@ end
 * forced low would be kicked above vdd on release and take microseconds to
 * leak back.
 alterparam lowic = $&vsupply
-alterparam swing = 0
-alterparam vbnstart = 0
 reset
 alter vpd dc = $&vsupply
+alter vset dc = $&vsupply
 alter @vmc[pulse] = [ 0 0 0 20p 20p 1 2 ]
 tran 1n 300n
 let ipd = -1

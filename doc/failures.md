@@ -368,3 +368,8 @@ Fix: none yet. The speed ratio is not affected, because the ring and the free co
 Symptom: with hold pairs at three quarters of the data pair (commit 41efc64), the prescaler bench at tt gave a worst ratio of 1.248 (1.284 at 1.0 GHz, 1.533 at 1.5 GHz, 1.002 mW). In divchain at tt every prescaler period held 4 or 5 ring cycles in the 4-4-4-4-4-4-5-5-5 pattern of M = 39 from the ring's start to the end, through both holds, but the post stopped with "marks lie outside the edges".
 Cause: the post's failure is the early fb of the quarter-width entry. The prescaler runs free at low swing before the ring starts, and the first fb (66.6 ns) came before the first ring edge (67.2 ns).
 Fix: none yet in the prescaler. The post must count from the first fb after the ring's first edge.
+
+## Three-quarter hold pairs miscount at ss_cold (not fixed)
+Symptom: with the prescaler of 41efc64 on the linear vbp clamps and the divchain post that counts only periods within the ring's edges (0a9f135), divchain gave zero miscounts at tt and ss_hot but 2 of 11 periods wrong at ss_cold, with a ring swing of at least 0.387 V and a prescaler swing of at least 0.630 V. The prescaler bench at tt gave 1.249.
+Cause: not examined yet.
+Fix: none. The prescaler of main before the merge is kept (0.829 at tt, zero miscounts at every corner), and the faster cell stays a trial.

@@ -90,7 +90,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - blocker
      - The prescaler is a scaled copy of the ring's stage on vbn and vbp, at least 1.3 times faster than the ring at the same biases.
      - Row divider_chain (divchain, UP held to the ceiling, every corner); row prescaler_speed (prescaler bench).
-     - Partly closed. divider_chain is met at every corner with zero miscounts (4c0860a). prescaler_speed misses: the free-running prescaler reaches only 0.83 times the ring's frequency at the low point at tt (f7e0179).
+     - Partly closed. divider_chain is met at every corner with zero miscounts (divchain on the cells of 002456e, counted by the post of 1934e98). prescaler_speed misses: the free-running prescaler reaches only 0.83 times the ring's frequency at the low point at tt (f7e0179). A faster cell reached 1.25 at tt but lost 2 of 11 counts at ss_cold in divchain (0a9f135), so it was not kept.
    * - R13
      - make wake at tt on the first landing: DN pulses took vctrl to 0.83 V, where the ring crawled near 3 MHz with too little swing for the converters, so fb kept coming early and DN stayed on.
      - blocker
@@ -120,13 +120,13 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - A static phase error budget of 21 ps (pump), 5 ps (PFD skew) and 2 ps (floor leakage), and an offset bench.
      - Project row pfd_cp_offset (offset bench, pfd and cp with real edges, 50 samples at tt, mean plus and minus 3 sigma within 30 ps).
-     - Open. The full-swing detector brought mean plus and minus 3 sigma from -98.6 to 163.3 ps down to -20.0 to 72.5 ps (c3d3615). The detector's own sigma is 12.7 ps and the input skew's 3.8 ps, and the pumps add a mean of 27.4 ps from their unequal switch drain voltages.
+     - Open. The full-swing detector brought mean plus and minus 3 sigma from -98.6 to 163.3 ps down to -20.0 to 72.5 ps (c3d3615), and pump 1's DN switch under a cascode brought the pumps' mean from 27.4 to 8.0 ps, giving -38.7 to 53.8 ps (468ba28). The detector's own sigma of 12.8 ps now dominates.
    * - R18
      - divchain at tt, UP held: the ring's differential output fell below 20 mV from 210 to 330 ns and restarted near 4 GHz, and the zero-crossing count read numerical noise as edges.
      - blocker
      - vbp clamped to vctrl within a fixed margin in both directions, so the ring and the prescaler keep 0.35 V of swing with either pump held on; edges counted with hysteresis.
      - divchain's longest ring period (project row ring_gap) and smallest swings; the kick run; a test of the edge counter on a flat signal with sub-millivolt noise.
-     - Partly closed. The ring never stops (ring_gap 1.0 at every corner) and the edge counter's test on a flat noisy signal gives no edge. ring_swing misses at ss_cold (0.2654 V against 0.35, 4c0860a), and the kick run stops there (R2). The clamp may also clip pump 2's damping during the wake (see C1).
+     - Partly closed. The clamps are linear now, with short sensing paths, so they no longer cut pump 2's kicks to a few tenths or kick back after them (failure log). The ring never stops (ring_gap 1.0 at every corner), the edge counter's test on a flat noisy signal gives no edge, and ring_swing is 0.357 V or more at four corners (divchain on the cells of 002456e, counted by the post of 1934e98), 0.416 V at ss_cold where it was 0.2654 V. At ff_hot it is 0.3175 V with DN held at the floor, where the upper clamp lets vbp sit 65 mV above vctrl (pending row ring_swing). vbp_clamp_lock is 651 nA at ff_hot (floor, 002456e) against 1000.
    * - R19
      - ss_hot: the hand-off level that the floor keeps gives 0.48 V of swing, where the converter already sticks, so div_clk never toggles and run never rises.
      - blocker
@@ -144,4 +144,4 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - The vbp clamp and a lower vctrl clamp bound the ceiling: at least 1.2 GHz at ss_hot, at most four times the counters' shortest period.
      - divchain prints the ceiling and the shortest div_clk period at every corner; the flow's slack rule follows from it.
-     - Open. The ceiling is at least 2243 MHz at ss_hot, but the shortest div_clk periods (1.78 ns at ss_hot, 1.61 ns at ss_cold, 4c0860a) are below the 2.05 ns that the slow Liberty view's counter path needs, so the ceiling is too high for the slow view. The flow does not exist yet (pending row flow_setup_margin).
+     - Partly closed. The ceiling is 1729 MHz at ss_hot and 3038 MHz at ff_hot, and the shortest div_clk periods are 2.32 ns at ss_hot, 2.09 ns at ss_cold, 1.65 ns at tt, 1.34 ns at ff_cold and 1.32 ns at ff_hot (divchain on the cells of 002456e, counted by the post of 1934e98). Against the estimates of the counters' path from the Liberty views (2.05 ns slow, 1.38 ns typical, 0.94 ns fast) every corner now fits its view. The flow does not exist yet (pending row flow_setup_margin).

@@ -24,7 +24,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - blocker
      - vbp feeds only the ring; the PFD, prescaler and converters take vbl from a separate replica that no pump touches; C2 smooths the kicks.
      - ``runs/r2_pump_kick.txt`` (kick bench: UP held 20 ns then DN held 20 ns at tt, ss_cold and ff_cold, with vbp, latch and converter swings and ring cycles per div_clk period).
-     - Open. The kick run at fa79443 stops at ss_cold, where the ring's half swing with UP held is 0.264 V and div_clk moves by half a ring cycle against the ring, so the record was not written (pending row r2_kick). divchain holds each pump to the ceiling and the floor with zero miscounts at every corner.
+     - Closed on the schematic. The kick run holds UP then DN for 200 ns each at all five corners with zero miscounts (``runs/r2_pump_kick.txt``, e45ac10); the smallest ring half swings are 0.322 V with UP and 0.321 V with DN held at ff_hot and at least 0.367 V elsewhere, and the prescaler's at least 0.432 V. The ring's swing below 0.35 V at ff_hot is R18's.
    * - R3
      - At C_B = 40 fF the ring needs only 0.3 to 0.6 mW, while 1.5 mW implies C_B of 100 to 200 fF and C1 three times the area budget.
      - major

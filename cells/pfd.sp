@@ -15,17 +15,17 @@ cwclkn clkn vss 2f
 cwclkp clkp vss 2f
 .ends pfd_input
 
-* CML master-slave flip-flop with D tied high and a clear on rst
-* The clear is a pair that steers the whole tail onto the cleared side, under the
-* master's clock pair and under the slave's hold pair. A clear device beside the hold
-* pair only split the current, so the outputs were runts. With the clock high the slave
-* clears through the master, so rst cannot end before the master has flipped.
-.subckt pfd_flop vdd vss vbn vbl clkp clkn runb rstp rstn qp qn
+* CML master-slave flip-flop with D tied high and a full-swing clear
+* Each clear pair steers the whole tail onto the cleared side, at the top of the slave's
+* tail and under the master's clock pair. The slave is cleared directly, so the fall of
+* its output does not wait for the master. clr lasts until both outputs have fallen
+* through the AND and the shifter, by which time the master has flipped.
+.subckt pfd_flop vdd vss vbn vbl clkp clkn runb clrp clrn qp qn
 
-* master at s = 1/4 (40 uA at 1.0 GHz), it sets the clear time at lock
+* master at s = 1/4 (40 uA at 1.0 GHz)
 xmtail mtail vbn vss vss sg13_lv_nmos w=2u l=0.5u                ; unit tail / 4
-xmrstp mp rstp mtail vss sg13_lv_nmos w=2u l=0.13u
-xmrstn mclk rstn mtail vss sg13_lv_nmos w=2u l=0.13u
+xmclrp mp clrp mtail vss sg13_lv_nmos w=2u l=0.13u
+xmclrn mclk clrn mtail vss sg13_lv_nmos w=2u l=0.13u
 * D tied high: with the clock low the tail pulls mn straight down
 xmtrack mn clkn mclk vss sg13_lv_nmos w=2u l=0.13u               ; unit pair / 4
 xmclk mhold clkp mclk vss sg13_lv_nmos w=2u l=0.13u
@@ -41,14 +41,14 @@ cwmp mp vss 2f
 
 * slave at s = 3/4 (120 uA at 1.0 GHz) to drive the pump switches
 xstail stail vbn vss vss sg13_lv_nmos w=6u l=0.5u                ; unit tail x 3/4
-xsclk strack clkp stail vss sg13_lv_nmos w=6u l=0.13u ng=2       ; switches, unit pair x 3/4
-xsclkn shold clkn stail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xsclrp qp clrp stail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xsclrn sclk clrn stail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xsclk strack clkp sclk vss sg13_lv_nmos w=6u l=0.13u ng=2        ; switches, unit pair x 3/4
+xsclkn shold clkn sclk vss sg13_lv_nmos w=6u l=0.13u ng=2
 xstrackp qn mp strack vss sg13_lv_nmos w=3u l=0.13u ng=2         ; steers only, master swing is full
 xstrackn qp mn strack vss sg13_lv_nmos w=3u l=0.13u ng=2
-xsrstp qp rstp shold vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsrstn slatch rstn shold vss sg13_lv_nmos w=4u l=0.13u ng=2
-xsholdp qn qp slatch vss sg13_lv_nmos w=2u l=0.13u
-xsholdn qp qn slatch vss sg13_lv_nmos w=2u l=0.13u
+xsholdp qn qp shold vss sg13_lv_nmos w=2u l=0.13u
+xsholdn qp qn shold vss sg13_lv_nmos w=2u l=0.13u
 xsdiodn qn qn vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=2            ; unit load x 3/4
 xsctrln qn vbl vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=2
 xsdiodp qp qp vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=2
@@ -80,13 +80,30 @@ xtopnb rstp dnn leftb vss sg13_lv_nmos w=1.5u l=0.13u
 xdummyb rstp vdd rightb vss sg13_lv_nmos w=1.5u l=0.13u
 
 * shared loads carry both tails
-xdiodn rstn rstn vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2           ; unit load / 2
-xctrln rstn vbl vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
-xdiodp rstp rstp vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
-xctrlp rstp vbl vdd vdd sg13_lv_pmos w=5u l=0.3u ng=2
+* The loads are half the width that the current calls for, so the swing is wider and
+* rstn falls deeper and sooner through the shifter's threshold.
+xdiodn rstn rstn vdd vdd sg13_lv_pmos w=2.5u l=0.3u            ; unit load / 4 at s = 1/2, for a wider swing
+xctrln rstn vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xdiodp rstp rstp vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xctrlp rstp vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 cwrstn rstn vss 2f
 cwrstp rstp vss 2f
 .ends pfd_and
+
+* CML reset to a full-swing clear pair
+* A ratioed inverter on rstn, with a weak pull-down so that it trips near the middle
+* of the CML swing. Both devices conduct only while rst is asserted, well under a
+* nanosecond a reference period.
+.subckt pfd_shift vdd vss rstn clrp clrn
+xpset set rstn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2          ; on from about 0.8 V down
+xnset set rstn vss vss sg13_lv_nmos w=0.3u l=0.5u
+xinvnn clrn set vss vss sg13_lv_nmos w=1u l=0.13u
+xinvnp clrn set vdd vdd sg13_lv_pmos w=2u l=0.13u
+xinvpn clrp clrn vss vss sg13_lv_nmos w=2u l=0.13u
+xinvpp clrp clrn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+cwclrp clrp vss 3f
+cwclrn clrn vss 3f
+.ends pfd_shift
 
 .subckt pfd vdd vss vbn vbl run ref fb upp upn dnp dnn
 
@@ -97,8 +114,9 @@ cwrunb runb vss 2f
 * identical ref and fb paths, for input skew
 xinref vdd vss ref runb refclkp refclkn pfd_input
 xinfb vdd vss fb runb fbclkp fbclkn pfd_input
-xflopref vdd vss vbn vbl refclkp refclkn runb rstp rstn upp upn pfd_flop
-xflopfb vdd vss vbn vbl fbclkp fbclkn runb rstp rstn dnp dnn pfd_flop
+xflopref vdd vss vbn vbl refclkp refclkn runb clrp clrn upp upn pfd_flop
+xflopfb vdd vss vbn vbl fbclkp fbclkn runb clrp clrn dnp dnn pfd_flop
 
 xreset vdd vss vbn vbl upp upn dnp dnn rstp rstn pfd_and
+xshift vdd vss rstn clrp clrn pfd_shift
 .ends pfd

@@ -22,20 +22,20 @@ cwclkp clkp vss 2f
 * through the AND and the shifter, by which time the master has flipped.
 .subckt pfd_flop vdd vss vbn vbl clkp clkn runb clrp clrn qp qn
 
-* master at s = 1/4 (40 uA at 1.0 GHz)
-xmtail mtail vbn vss vss sg13_lv_nmos w=2u l=0.5u                ; unit tail / 4
-xmclrp mp clrp mtail vss sg13_lv_nmos w=2u l=0.13u
-xmclrn mclk clrn mtail vss sg13_lv_nmos w=2u l=0.13u
+* master at s = 1/8 (20 uA at 1.0 GHz), it only has to flip before clr ends
+xmtail mtail vbn vss vss sg13_lv_nmos w=1u l=0.5u                ; unit tail / 8
+xmclrp mp clrp mtail vss sg13_lv_nmos w=1u l=0.13u
+xmclrn mclk clrn mtail vss sg13_lv_nmos w=1u l=0.13u
 * D tied high: with the clock low the tail pulls mn straight down
-xmtrack mn clkn mclk vss sg13_lv_nmos w=2u l=0.13u               ; unit pair / 4
-xmclk mhold clkp mclk vss sg13_lv_nmos w=2u l=0.13u
-xmholdp mn mp mhold vss sg13_lv_nmos w=1u l=0.13u                ; half width, so a 2 um run clear wins
-xmholdn mp mn mhold vss sg13_lv_nmos w=1u l=0.13u
-xmrun mp runb mhold vss sg13_lv_nmos w=2u l=0.13u
-xmdiodn mn mn vdd vdd sg13_lv_pmos w=2.5u l=0.3u                ; unit load / 4
-xmctrln mn vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
-xmdiodp mp mp vdd vdd sg13_lv_pmos w=2.5u l=0.3u
-xmctrlp mp vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
+xmtrack mn clkn mclk vss sg13_lv_nmos w=1u l=0.13u               ; unit pair / 8
+xmclk mhold clkp mclk vss sg13_lv_nmos w=1u l=0.13u
+xmholdp mn mp mhold vss sg13_lv_nmos w=0.5u l=0.13u              ; half width, so the run clear wins
+xmholdn mp mn mhold vss sg13_lv_nmos w=0.5u l=0.13u
+xmrun mp runb mhold vss sg13_lv_nmos w=1u l=0.13u
+xmdiodn mn mn vdd vdd sg13_lv_pmos w=1.25u l=0.3u               ; unit load / 8
+xmctrln mn vbl vdd vdd sg13_lv_pmos w=1.25u l=0.3u
+xmdiodp mp mp vdd vdd sg13_lv_pmos w=1.25u l=0.3u
+xmctrlp mp vbl vdd vdd sg13_lv_pmos w=1.25u l=0.3u
 cwmn mn vss 2f
 cwmp mp vss 2f
 

@@ -345,3 +345,13 @@ Fix: none. The clear stays under the slave's hold pair.
 Symptom: every load of the detector at L = 0.13 um and half the width shortened the reset overlap from 642 to 532 ps at tt but lengthened it from 1092 to 1423 ps at ss_cold (pfd bench, 49f9855 with the trial cell). The held swing at ss_cold grew from 652 to 715 mV, and the operating point of the trial deck at ss_cold failed.
 Cause: vbl comes from a replica with 0.3 um loads, and short loads on vbl do not carry the same current at the same drop across corners, so the swing and the output time constant no longer track the replica.
 Fix: none. The loads stay at the replica's length. The levers left are more slave current, which the power budget does not allow, and a smaller switch load in the pumps.
+
+## Detector offset set by the master's clear (partly fixed)
+Symptom: the offset bench at tt on 468ba28 gave the detector's share a sigma of 12.8 ps over 50 samples, so its 3 sigma alone was 38 ps against the 30 ps row.
+Cause: we moved the threshold of one detector device at a time by its own sigma (the kit's 3.9 mV um for NMOS and 2.2 mV um for PMOS over the root of its area, as a source in series with its gate) in the offset deck on nominal models at tt. The sum over all 80 devices came to 13.0 ps, so threshold mismatch explains the whole sigma. Each flop gave 9.1 ps, of which the master's clear took 7.7 ps (clear pair 4.3 and 2.5 ps, tail 4.2 ps, loads 2.9 and 1.7 ps, hold pair 2.3 ps) and the slave's track pair, which watches the master's slow output, 3.2 and 2.7 ps. The inputs gave 1 ps a side and the AND 0.4 ps. Every device that sets a threshold on rst or on the master's output adds its offset over a slope near 2 mV/ps.
+Fix: on 6f87ba9 rst goes through one shifter to full-swing clrp and clrn, which clear the slave at the top of its tail and the master under its clock pair. The shifter is common to both flops, so its own offset cancels, and the fall of UP and DN no longer waits for the master. The same deck then gives 2.8 ps for the ref side, mostly the slave's loads (1.7 and 1.4 ps) and track pair (1.1 ps). With the master no longer in the timing path it runs at s = 1/8 (06e75f1). On 06e75f1 the offset bench at tt gives the detector's share a mean of -1.25 ps and a sigma of 4.2 ps, the overlap 659 ps (mean of 50 samples), and the whole offset 7.0 ps mean and 10.6 ps sigma, or -24.7 to 38.7 ps at 3 sigma. The pumps' share in the same run is 8.3 ps mean and 10.2 ps sigma, against 7.6 ps on 468ba28. The samples draw the pump devices in a different order once the detector has other devices, and the pump switches' sensitivities were found equal with both detectors (3.8, 3.2, 3.8 and 3.4 ps per sigma on xup1, xup1b, xdn1 and xdn1b), so the pump draw and not the detector moved that figure. The pfd bench on 06e75f1 gives reset_ps of 595 ps at tt and 1039 ps at ss_cold (648 and 1092 ps before) and power_mw of 0.467 at tt (0.518 before).
+Tried in the same deck, and dropped:
+- The master at twice its current with every device doubled brought a flop from 9.1 to 7.0 ps only, because the master's own loads set its slopes.
+- A cross-coupled shifter with PMOS inputs on rstp and rstn never flipped with 0.5 um pull-downs, and with 0.3/0.5 um pull-downs it took the overlap to 1179 ps at tt, because the PMOS inputs only turn on near the bottom of the CML swing and then fight the latch.
+- A ratioed inverter on rstn with the AND's loads at full width gave 998 ps at tt. Narrower AND loads at the replica's length widen the swing on rstn, so it crosses the inverter's threshold sooner, and the overlap fell to 664 ps.
+What remains open: the whole offset still misses 30 ps at 3 sigma through the pumps' share, and the detector is 0.067 mW over its 0.4 mW budget at tt.

@@ -46,14 +46,14 @@ xldiode vbl vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xlctrl vbl vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 
 * vbp clamps to vctrl
-* Each compares a PMOS on vbp with a copy on vctrl, 1.3 times wider on the side that
-* must not win in lock, and drives its switch straight from the comparator node. The
-* clamp is linear on purpose. A clamp squared up by inverters put its whole current on
-* vbp at the first millivolts past the margin, so it cut every acquisition kick of
-* pump 2 to a few tenths and left an opposite kick after it.
-* The sensing paths are short (L = 0.3 um), because at ss_cold pump 2 takes vbp down by
-* about 65 mV/ns and a 1 um comparator lagged by 2 ns, so vbp overshot to -85 mV and the
-* ring's swing fell to 0.24 V. The paths from vctrl only follow the loop filter.
+* Each compares a PMOS on vbp with a copy on vctrl, wider on the side that must not win
+* in lock, and drives its switch straight from the comparator node. The clamp is linear
+* on purpose. A clamp squared up by inverters put its whole current on vbp at the first
+* millivolts past the margin, so it cut every acquisition kick of pump 2 to a few tenths
+* and left an opposite kick after it.
+* The lower clamp's sensing path is short (L = 0.3 um), because at ss_cold pump 2 takes
+* vbp down by about 65 mV/ns and a 1 um comparator lagged by 2 ns, so vbp overshot to
+* -85 mV and the ring's swing fell to 0.24 V. The paths from vctrl only follow C1.
 xlosense losense vbp vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
 xlodiode losense losense vss vss sg13_lv_nmos w=2u l=0.3u
 xlomirror lonode losense vss vss sg13_lv_nmos w=2u l=0.3u
@@ -66,11 +66,14 @@ xlorefo lonode lorefp vdd vdd sg13_lv_pmos w=32u l=0.3u
 xlosrc lomid vbl vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8         ; two I_D, above pump 2 at ss_cold
 xlosw vbp lonode lomid vdd sg13_lv_pmos w=4u l=0.13u            ; small, for its leakage at ff_hot
 
-xhiref hinode vctrl vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
-xhisense hisense vbp vdd vdd sg13_lv_pmos w=10.4u l=0.3u ng=2
-* wide for the same reason, so that hinode idles near 0.1 V
-xhidiode hisense hisense vss vss sg13_lv_nmos w=32u l=0.3u
-xhimirror hinode hisense vss vss sg13_lv_nmos w=32u l=0.3u
+* The upper clamp holds vbp while DN is held at the floor, where at ff_hot vctrl sits
+* 0.45 V below vdd and every millivolt of vbp above vctrl costs the ring swing. It
+* needs gain more than speed, so its comparator is long and its ratio only 1.15.
+xhiref hinode vctrl vdd vdd sg13_lv_pmos w=24u l=1u ng=6
+xhisense hisense vbp vdd vdd sg13_lv_pmos w=27.6u l=1u ng=6
+* wide for the same reason as the lower clamp's, so that hinode idles near 0.1 V
+xhidiode hisense hisense vss vss sg13_lv_nmos w=32u l=1u
+xhimirror hinode hisense vss vss sg13_lv_nmos w=32u l=1u
 xhisrc himid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8         ; two unit tails, two I_D
 xhisw vbp hinode himid vss sg13_lv_nmos w=4u l=0.13u ng=2
 

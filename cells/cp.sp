@@ -53,14 +53,25 @@ xu1db u1dummy u1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1da d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1db d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 
-* pump 2 into vbp, y = 4.0 times pump 1, two-segment tails and the same switch density
-xup2t1 u2t1 vbn u2t2 vss sg13_lv_nmos w=14.3u l=0.5u ng=4
-xup2t2 u2t2 vbn vss vss sg13_lv_nmos w=14.3u l=0.5u ng=4
+* pump 2 into vbp, two tails in parallel under each switch
+* The ring's gain from vbp, against its gain from vctrl, rises from 0.39 at tt to 0.69
+* at ss_cold, so a pump 2 that tracks the unit tail leaves zeta near 1.6 there. The
+* second tail sits under an NMOS on vctrl, which is nearly off at the slow corners
+* (vctrl near 0.4 V) and passes most of its vbn share at tt and ff. The first tail is
+* one 2 um device, whose current against the unit tail grows at the cold corners. That
+* lifts ff_cold, and at ss_cold the vctrl tail's small share makes up for it. At tt the
+* two carry about 72 and 78 uA.
+xup2t u2t1 vbn vss vss sg13_lv_nmos w=8.1u l=2u ng=2
+xup2g u2t1 vctrl u2g vss sg13_lv_nmos w=13.6u l=1u ng=4
+xup2g1 u2g vbn u2g2 vss sg13_lv_nmos w=9.7u l=0.5u ng=2
+xup2g2 u2g2 vbn vss vss sg13_lv_nmos w=9.7u l=0.5u ng=2
 xup2 vbp upp u2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 xup2b u2dummy upn u2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 
-xdn2t1 d2t1 vbn d2t2 vss sg13_lv_nmos w=14.3u l=0.5u ng=4
-xdn2t2 d2t2 vbn vss vss sg13_lv_nmos w=14.3u l=0.5u ng=4
+xdn2t d2t1 vbn vss vss sg13_lv_nmos w=8.1u l=2u ng=2
+xdn2g d2t1 vctrl d2g vss sg13_lv_nmos w=13.6u l=1u ng=4
+xdn2g1 d2g vbn d2g2 vss sg13_lv_nmos w=9.7u l=0.5u ng=2
+xdn2g2 d2g2 vbn vss vss sg13_lv_nmos w=9.7u l=0.5u ng=2
 xdn2 mir2 dnp d2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 xdn2b d2dummy dnn d2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 

@@ -293,3 +293,13 @@ Fix: none yet. The bench needs the defined start of the offset and pfd benches (
 Symptom: in the clean-clone run of d6204d1 the divchain post stopped at ff_cold with "marks lie outside the edges", so divider_chain, ring_gap, range_floor, prescaler_swing and ceiling gave no value there. At tt the same deck at 1e-3 had matched the 1e-4 run.
 Cause: not examined yet; only the reltol had changed since the passing run of 4c0860a.
 Fix: divchain is back at reltol 1e-4, as in the passing run.
+
+## Pump-2 tail shapes ranked at twice their current
+Symptom: on a scratch deck that gave each tail shape its own switch at the unit tail's full size, one 0.5 um device looked 15% weaker at the slow corners than the two-segment stack, so it seemed to cut zeta there by itself. Scaled to its real share (4.7 um, 107 uA at tt), R3's pump deck (49f9855 with pump 2 edited, not committed) gave it the stack's corner shape exactly, 1.48 and 1.59 times its tt current at ss_hot and ss_cold.
+Cause: near 300 uA the 3 um switch took the tail's drain into triode at ss_cold, where vbp sits near 0.39 V, so the scratch deck measured headroom and not the tail.
+Fix: shapes are compared at their working current, one branch at a time in the full pump.
+
+## First weights of the two pump-2 tails
+Symptom: with a 10.1 um, 2 um long tail and a 10.4 um vctrl-gated tail, R3's pump deck (same uncommitted state) gave pump 2 132 uA at ss_cold, which puts zeta near 1.20 against the 0.99 the fit had promised.
+Cause: the fit came from a scratch deck whose bias generator settled at 198 uA of replica current at ss_cold instead of 190 uA, and the long tail's share of the unit tail moves steeply with vbn.
+Fix: each tail's current was taken alone from the pump deck itself and the two weights refitted (8.1 um long tail, 13.6 um vctrl-gated tail), which gives 108 uA at ss_cold.

@@ -303,3 +303,8 @@ Fix: shapes are compared at their working current, one branch at a time in the f
 Symptom: with a 10.1 um, 2 um long tail and a 10.4 um vctrl-gated tail, R3's pump deck (same uncommitted state) gave pump 2 132 uA at ss_cold, which puts zeta near 1.20 against the 0.99 the fit had promised.
 Cause: the fit came from a scratch deck whose bias generator settled at 198 uA of replica current at ss_cold instead of 190 uA, and the long tail's share of the unit tail moves steeply with vbn.
 Fix: each tail's current was taken alone from the pump deck itself and the two weights refitted (8.1 um long tail, 13.6 um vctrl-gated tail), which gives 108 uA at ss_cold.
+
+## hold at ff_cold rings and grows (not fixed)
+Symptom: hold at ff_cold on 29df447 never settles. The period-averaged frequency swings between 930 and 1042 MHz with a period near 0.4 us, close to omega_n, the swing grows over the run, and fb minus ref reaches 3 ns. It ends 4.1% off. hold at ss_hot on the same commit settles in 0.24 us but holds fb 47 ps late, outside the 30 ps phase-error limit.
+Cause: not confirmed. The R3 run on 29df447 gives zeta = 0.999 and omega_n / omega_ref = 1/10.73 at ff_cold, well inside Gardner's limit of 1/7.58, so the linear loop is stable. Pump 2 now carries 169 uA there, above the vbp clamps' sources of about one unit tail (161 uA), so a likely cause is the clamp clipping the proportional kick once the phase error passes a few hundred picoseconds, which takes damping away as the swing grows. No run saved vbp or the clamp gates. The ss_hot phase error has no run of the earlier pump 2 to compare against.
+Fix: none yet. The next hold run at ff_cold saves vbp, vctrl and both clamp gates, and the same run with the earlier pump 2 tells whether the new sizing caused it.

@@ -63,7 +63,7 @@ xlorefm lorefp lorefd vss vss sg13_lv_nmos w=2u l=0.3u
 * wide, so that it sits near weak inversion and lonode idles within 0.2 V of vdd
 xlorefp lorefp lorefp vdd vdd sg13_lv_pmos w=32u l=0.3u
 xlorefo lonode lorefp vdd vdd sg13_lv_pmos w=32u l=0.3u
-xlosrc lomid vbl vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8         ; two I_D, above pump 2 at ss_cold
+xlosrc lomid vbl vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8         ; two I_D, above pump 2 at every corner
 xlosw vbp lonode lomid vdd sg13_lv_pmos w=4u l=0.13u            ; small, for its leakage at ff_hot
 
 * The upper clamp holds vbp while DN is held at the floor, where at ff_hot vctrl sits

@@ -383,3 +383,18 @@ Tried in the same deck, and dropped:
 - A cross-coupled shifter with PMOS inputs on rstp and rstn never flipped with 0.5 um pull-downs, and with 0.3/0.5 um pull-downs it took the overlap to 1179 ps at tt, because the PMOS inputs only turn on near the bottom of the CML swing and then fight the latch.
 - A ratioed inverter on rstn with the AND's loads at full width gave 998 ps at tt. Narrower AND loads at the replica's length widen the swing on rstn, so it crosses the inverter's threshold sooner, and the overlap fell to 664 ps.
 What remains open: the whole offset still misses 30 ps at 3 sigma through the pumps' share, and the detector is 0.067 mW over its 0.4 mW budget at tt.
+
+## Pump-2 tail shapes ranked at twice their current
+Symptom: on a scratch deck that gave each tail shape its own switch at the unit tail's full size, one 0.5 um device looked 15% weaker at the slow corners than the two-segment stack, so it seemed to cut zeta there by itself. Scaled to its real share (4.7 um, 107 uA at tt), R3's pump deck (49f9855 with pump 2 edited, not committed) gave it the stack's corner shape exactly, 1.48 and 1.59 times its tt current at ss_hot and ss_cold.
+Cause: near 300 uA the 3 um switch took the tail's drain into triode at ss_cold, where vbp sits near 0.39 V, so the scratch deck measured headroom and not the tail.
+Fix: shapes are compared at their working current, one branch at a time in the full pump.
+
+## First weights of the two pump-2 tails
+Symptom: with a 10.1 um, 2 um long tail and a 10.4 um vctrl-gated tail, R3's pump deck (same uncommitted state) gave pump 2 132 uA at ss_cold, which puts zeta near 1.20 against the 0.99 the fit had promised.
+Cause: the fit came from a scratch deck whose bias generator settled at 198 uA of replica current at ss_cold instead of 190 uA, and the long tail's share of the unit tail moves steeply with vbn.
+Fix: each tail's current was taken alone from the pump deck itself and the two weights refitted (8.1 um long tail, 13.6 um vctrl-gated tail), which gives 108 uA at ss_cold.
+
+## hold at ff_cold rings and grows (not fixed)
+Symptom: hold at ff_cold on 29df447 never settles. The period-averaged frequency swings between 930 and 1042 MHz with a period near 0.4 us, close to omega_n, the swing grows over the run, and fb minus ref reaches 3 ns. It ends 4.1% off. hold at ss_hot on the same commit settles in 0.24 us but holds fb 47 ps late, outside the 30 ps phase-error limit.
+Cause: not confirmed. The R3 run on 29df447 gives zeta = 0.999 and omega_n / omega_ref = 1/10.73 at ff_cold, well inside Gardner's limit of 1/7.58, so the linear loop is stable. Pump 2 now carries 169 uA there, above the vbp clamps' sources of about one unit tail (161 uA), so a likely cause is the clamp clipping the proportional kick once the phase error passes a few hundred picoseconds, which takes damping away as the swing grows. No run saved vbp or the clamp gates. The ss_hot phase error has no run of the earlier pump 2 to compare against.
+Fix: none yet. The next hold run at ff_cold saves vbp, vctrl and both clamp gates, and the same run with the earlier pump 2 tells whether the new sizing caused it.

@@ -58,7 +58,6 @@ xu1db u1dummy u1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1da d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xd1db d1dummy d1dummy vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 
-<<<<<<< HEAD
 * cascode gate at vctrl plus one cascode Vgs
 * A quarter-size half-buffer replica gives d1rep at vctrl, and a diode at an eighth of
 * the cascode's width, fed a few microamps, sits on it. Only a few millivolts of d1rep's
@@ -70,10 +69,6 @@ xdn1rc d1rep vctrl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 xdn1cd d1cas d1cas d1rep vss sg13_lv_nmos w=2u l=0.13u
 xdn1cp d1cas vss vdd vdd sg13_lv_pmos w=1u l=1.3u
 
-* pump 2 into vbp, y = 4.0 times pump 1, two-segment tails and the same switch density
-xup2t1 u2t1 vbn u2t2 vss sg13_lv_nmos w=14.3u l=0.5u ng=4
-xup2t2 u2t2 vbn vss vss sg13_lv_nmos w=14.3u l=0.5u ng=4
-=======
 * pump 2 into vbp, two tails in parallel under each switch
 * The ring's gain from vbp, against its gain from vctrl, rises from 0.39 at tt to 0.69
 * at ss_cold, so a pump 2 that tracks the unit tail leaves zeta near 1.6 there. The
@@ -86,7 +81,6 @@ xup2t u2t1 vbn vss vss sg13_lv_nmos w=8.1u l=2u ng=2
 xup2g u2t1 vctrl u2g vss sg13_lv_nmos w=13.6u l=1u ng=4
 xup2g1 u2g vbn u2g2 vss sg13_lv_nmos w=9.7u l=0.5u ng=2
 xup2g2 u2g2 vbn vss vss sg13_lv_nmos w=9.7u l=0.5u ng=2
->>>>>>> loop
 xup2 vbp upp u2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 xup2b u2dummy upn u2t1 vss sg13_lv_nmos w=3u l=0.13u ng=2
 

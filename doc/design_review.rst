@@ -78,7 +78,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - minor
      - Corrected to 1/7.6 at zeta = 1.
      - ``runs/r3_operating_point.txt`` prints the limit at the measured zeta; the model will print it at every corner.
-     - Open. The R3 run prints Gardner's limit at each corner's zeta (1a61c38): 1/7.67 at tt against 1/11.75, but 1/11.13 at ss_cold against 1/11.05, where the loop is at its limit (see R15).
+     - Closed for the R3 run, which prints Gardner's limit at each corner's zeta (29df447): 1/7.36 to 1/7.75, against omega_n / omega_ref of 1/10.73 to 1/13.48, so every corner has a margin of at least 1.4. The model will print it too.
    * - C1
      - At wake a long UP pulse lifts the ring towards its ceiling; if the prescaler, converter or divider miss counts there, fb comes late, UP stays on and the loop never locks, while every other row passes.
      - major
@@ -108,7 +108,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - C1 held at its area budget, x = 0.22 and y = 3.2.
      - ``runs/r3_operating_point.txt`` at all five corners, both ratios within 10% of target.
-     - Open. Within 10% at tt (1/11.75, zeta 1.015) and ff_hot (1/13.09, 0.967) only. ss_hot gives 1/13.50 and 1.51, ss_cold 1/11.05 and 1.63, ff_cold 1/10.73 and 0.854 (1a61c38). The ring's gain from vbp rises from 7.1 to 10.3 MHz/uA at ss_cold, so pump 2 damps too hard there (pending row r3_ratios). y is 4.1 rather than 3.2 because pump 2 acts through vbp alone.
+     - Partly closed. Pump 2's tails now follow the ring's gain from vbp over the corners (a 2 um tail beside one gated by vctrl), so zeta is within 5% of 1.0 at every corner: 0.996 at tt, 0.958 at ss_hot, 0.977 at ss_cold, 1.031 at ff_hot and 0.999 at ff_cold (``runs/r3_operating_point.txt``, 29df447). omega_n / omega_ref is within 10% at tt, ss_cold and ff_hot, but 1/13.48 at ss_hot and 1/10.73 at ff_cold (pending row r3_ratios). y is 4.0 at tt rather than 3.2 because pump 2 acts through vbp alone.
    * - R16
      - The hold search was fixed at vctrl 0.42 to 0.70 V, so four corners printed nothing; vco_high was 1033 MHz at ss_hot, and at ss_cold the ring did not oscillate at the window's low end.
      - major

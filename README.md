@@ -53,7 +53,7 @@ The transistor wake (`make wake`, tt, M = 40) does not lock within 2.5 us on 5ac
 
 The ring's ceiling bounds the counters' clock. divchain's shortest div_clk period is 1.32 ns at ff_hot, 1.34 ns at ff_cold, 1.65 ns at tt, 2.09 ns at ss_cold and 2.32 ns at ss_hot (divchain on the cells of 002456e, counted by the post of 1934e98). The counters' register-to-register path estimated from the Liberty views is 2.05 ns slow, 1.38 ns typical and 0.94 ns fast, so each view fits the periods of its own corners, with 0.04 ns to spare at ss_cold. The flow's slack rule will hold the routed counters to these periods.
 
-The loop ratios of the R3 run (`runs/r3_operating_point.txt`, 1a61c38) are 1/11.75 and zeta = 1.015 at tt against 1/12 and 1.0, but zeta reaches 1.63 at ss_cold, where omega_n / omega_ref = 1/11.05 sits at Gardner's limit of 1/11.13, and hold at ss_cold does not settle.
+The loop ratios of the R3 run (`runs/r3_operating_point.txt`, 29df447) are 1/11.75 and zeta = 0.996 at tt against 1/12 and 1.0. Pump 2's tails follow the ring's gain from vbp, so zeta stays between 0.958 and 1.031 at every corner, while omega_n / omega_ref reaches 1/13.48 at ss_hot and 1/10.73 at ff_cold.
 
 The VCO core is the four delay cells in a row with dummies at both ends (below, drawn from the GDS by layout/plot.py). It passes the kit's DRC with no error and matches its schematic in LVS, and its area is 848.29 um2 (39.2 by 21.6 um), from signoff's vco_core.area_um2.
 

@@ -398,3 +398,8 @@ Fix: each tail's current was taken alone from the pump deck itself and the two w
 Symptom: hold at ff_cold on 29df447 never settles. The period-averaged frequency swings between 930 and 1042 MHz with a period near 0.4 us, close to omega_n, the swing grows over the run, and fb minus ref reaches 3 ns. It ends 4.1% off. hold at ss_hot on the same commit settles in 0.24 us but holds fb 47 ps late, outside the 30 ps phase-error limit.
 Cause: not confirmed. The R3 run on 29df447 gives zeta = 0.999 and omega_n / omega_ref = 1/10.73 at ff_cold, well inside Gardner's limit of 1/7.58, so the linear loop is stable. Pump 2 now carries 169 uA there, above the vbp clamps' sources of about one unit tail (161 uA), so a likely cause is the clamp clipping the proportional kick once the phase error passes a few hundred picoseconds, which takes damping away as the swing grows. No run saved vbp or the clamp gates. The ss_hot phase error has no run of the earlier pump 2 to compare against.
 Fix: none yet. The next hold run at ff_cold saves vbp, vctrl and both clamp gates, and the same run with the earlier pump 2 tells whether the new sizing caused it.
+
+## Upper clamp let vbp sit 65 mV high at the ff_hot floor (partly fixed)
+Symptom: divchain at ff_hot on the cells of 002456e gave a smallest ring half swing of 0.3175 V, in the last part of the run where DN is held and the floor holds vctrl at 0.874 V, with vbp 65 mV above vctrl. At that vctrl the ring has only about 0.45 V below vdd to swing in.
+Cause: the upper comparator's 1.3 ratio and the low gain of its 0.3 um devices. A DC trial of that state (bias_gen and cp, vctrl held, DN on) needed hinode at 0.49 V to sink pump 2's 61 uA, which the comparator reached only 65 mV past vctrl. A ratio of 1.15, a 16 um switch or 1 um comparator devices alone brought it to 56, 54 and 49 mV, and a 16 um switch with a 1.15 ratio to 44 mV but leaked 1.07 uA in lock.
+Fix: 1 um comparator devices with a 1.15 ratio and the 4 um switch, 38 mV in the DC trial and 767 nA in lock (floor bench, ff_hot). divchain at ff_hot then gives 0.3311 V, still short of 0.35, and 0.4108 V at tt.

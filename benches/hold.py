@@ -222,7 +222,9 @@ def main():
     starts, freqs = measure.period_frequencies(clk, ref)
     print(f"f_first_period_mhz = {freqs[0] / 1e6:.3f}")
     print(f"freq_error_ppm = {(freqs[-1] / f_target - 1) * 1e6:.1f}")
-    phase = measure.edge_offsets(fb, ref, stop - 0.2e-6, stop).mean()
+    # An fb edge in the run's last few picoseconds has its reference edge after the end,
+    # so the window stops half a reference period after the last reference edge.
+    phase = measure.edge_offsets(fb, ref, stop - 0.2e-6, min(stop, ref[-1] + 0.5 / F_REF)).mean()
     print(f"phase_error_ps = {phase * 1e12:.2f}")
     if idd is not None:
         print(f"power_analog_mw = {idd * vdd * 1e3:.4f}")

@@ -403,3 +403,8 @@ Fix: none yet. The next hold run at ff_cold saves vbp, vctrl and both clamp gate
 Symptom: divchain at ff_hot on the cells of 002456e gave a smallest ring half swing of 0.3175 V, in the last part of the run where DN is held and the floor holds vctrl at 0.874 V, with vbp 65 mV above vctrl. At that vctrl the ring has only about 0.45 V below vdd to swing in.
 Cause: the upper comparator's 1.3 ratio and the low gain of its 0.3 um devices. A DC trial of that state (bias_gen and cp, vctrl held, DN on) needed hinode at 0.49 V to sink pump 2's 61 uA, which the comparator reached only 65 mV past vctrl. A ratio of 1.15, a 16 um switch or 1 um comparator devices alone brought it to 56, 54 and 49 mV, and a 16 um switch with a 1.15 ratio to 44 mV but leaked 1.07 uA in lock.
 Fix: 1 um comparator devices with a 1.15 ratio and the 4 um switch, 38 mV in the DC trial and 767 nA in lock (floor bench, ff_hot). divchain at ff_hot then gives 0.3311 V, still short of 0.35, and 0.4108 V at tt.
+
+## hold read an fb edge with no reference edge after it
+Symptom: hold on the cells of b6903da printed phase_error_ps of 7951 at ss_hot and 7938 at ss_cold, and channel 7980 at tt, while the loop had settled and fb rose 39 ps ahead of ref in every period.
+Cause: the run stops one microsecond after the first fb edge, which lands about 20 ps before its reference edge. When fb leads ref by more than that at the end, the last fb edge falls inside the run but its reference edge does not, so it was paired with the reference edge 40 ns before it, and one offset of 40 ns in five made the mean 8 ns.
+Fix: the phase window ends half a reference period after the last reference edge. Applied to the same runs it gives -47.0 ps at ss_hot, -64.1 ps at ss_cold and -18.8 ps for channel at tt, and leaves tt, ff_hot and ff_cold as they were.

@@ -114,7 +114,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - The search spans the window measured at the same corner; more UP headroom at ss_hot until the schematic reaches 1.2 GHz; the ss_cold low end oscillates.
      - Rows settling, phase_error, hold_frequency, vco_low, vco_high and bias_phase_margin at all five corners.
-     - Partly closed. The search now spans each corner's window, and hold runs at all five corners (aa3ee6e): settling is 0.20 to 0.40 us at tt, ss_hot, ff_hot and ff_cold, but ss_cold never settles (R15), and phase_error is 43.1 ps at ss_hot and 35.1 ps at ff_hot against 30. vco_low and vco_high are met on the extracted core and bias_phase_margin at both window ends at every corner (4c0860a). The schematic's 1.2 GHz margin at ss_hot has not been rerun since the window rework (pending row vco_high_margin).
+     - Partly closed. The search spans each corner's window, and hold on the cells of b6903da settles at every corner (0.44 us at tt, 0.52 us at ss_hot, 0.32 us at ss_cold, 0.44 us at ff_hot, 0.40 us at ff_cold) and ends within 261 ppm of 1.0 GHz. phase_error misses at ss_hot (-47.0 ps) and ss_cold (-64.1 ps) against 30 (pending row phase_error). vco_low and vco_high are met on the extracted core at every corner (vco on the cells of 690cfd3, 1156 MHz at ss_hot). The schematic's 1.2 GHz margin at ss_hot has not been rerun since the window rework (pending row vco_high_margin).
    * - R17
      - At the 0.71 ns reset overlap, 3% pump mismatch gives 21 ps, and the PFD's input offset under mismatch adds a skew no bench measured.
      - major
@@ -138,7 +138,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - The detector's output devices are switched fully off above the floor, two stacked, with hysteresis.
      - Project row floor_leakage (floor deck at ff_hot, at most 2 nA); hold at ff_hot.
-     - Closed: floor_leakage is 0.39 nA at ff_hot (4c0860a), and hold at ff_hot settles in 0.20 us, though with 35.1 ps of phase error (aa3ee6e), which the leakage alone does not explain (0.39 nA against about 30 uA of pump current).
+     - Closed: floor_leakage is 0.43 nA at ff_hot (floor on the cells of b6903da), and hold at ff_hot settles in 0.44 us with 14.9 ps of phase error.
    * - R21
      - Slow Liberty: a 3 GHz ceiling gives a 1.33 ns div_clk period, in which a flop and the compare logic cannot fit, and a vctrl clamp alone does not bound the ceiling because the kick acts through vbp.
      - major

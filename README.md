@@ -49,7 +49,7 @@ The table gives each row at its worst corner. "Extracted" means that the VCO cor
 
 The model's rows (lock_time, model_agreement, the stretch rows), the counters' logic and reset rows and the flow's rows are not built yet.
 
-The transistor wake (`make wake`, tt, M = 40) does not lock within 2.5 us on 5accb98 (`runs/wake_tt.txt`). After the first overshoot to 1.25 GHz the loop rings near omega_n, between 930 and 1060 MHz at 2.4 us. The attempts so far were the first landing, which stalled near 3 MHz at the bottom of the range (no floor yet), d0a9df5, which locked 2.145 us after release while ringing at about 2.5 MHz because the real zeta was near 0.46, and 4c0860a and 5accb98, which ring as above. The failure log gives each cause as far as it is known.
+The transistor wake (`make wake`, tt, M = 40) does not lock within 2.5 us on b6903da (`runs/wake_tt.txt`). After the first overshoot to 1.21 GHz the loop rings near omega_n and ends at 923 MHz. On 002456e, with the vbp clamps made linear but before the pump and detector changes, it locked 2.025 us after release, and the failure log gives why that record was not kept and what each earlier attempt showed.
 
 The ring's ceiling bounds the counters' clock. divchain's shortest div_clk period is 1.32 ns at ff_hot, 1.34 ns at ff_cold, 1.65 ns at tt, 2.09 ns at ss_cold and 2.32 ns at ss_hot (divchain on the cells of 002456e, counted by the post of 1934e98). The counters' register-to-register path estimated from the Liberty views is 2.05 ns slow, 1.38 ns typical and 0.94 ns fast, so each view fits the periods of its own corners, with 0.04 ns to spare at ss_cold. The flow's slack rule will hold the routed counters to these periods.
 

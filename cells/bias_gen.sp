@@ -51,9 +51,11 @@ xlctrl vbl vbl vdd vdd sg13_lv_pmos w=2.5u l=0.3u
 * on purpose. A clamp squared up by inverters put its whole current on vbp at the first
 * millivolts past the margin, so it cut every acquisition kick of pump 2 to a few tenths
 * and left an opposite kick after it.
-* The lower clamp's sensing path is short (L = 0.3 um), because at ss_cold pump 2 takes
-* vbp down by about 65 mV/ns and a 1 um comparator lagged by 2 ns, so vbp overshot to
-* -85 mV and the ring's swing fell to 0.24 V. The paths from vctrl only follow C1.
+* The sensing paths are short (L = 0.3 um), because at ss_cold pump 2 takes vbp down by
+* about 65 mV/ns and a 1 um comparator lagged by 2 ns, so vbp overshot to -85 mV and the
+* ring's swing fell to 0.24 V. The paths from vctrl only follow C1. Both comparators
+* are at a 1.3 ratio. The upper one at 1.15 on 1 um devices held the ff_hot floor 27 mV
+* closer to vctrl, but cost the wake its lock, because it clips pump 2's DN kicks sooner.
 xlosense losense vbp vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
 xlodiode losense losense vss vss sg13_lv_nmos w=2u l=0.3u
 xlomirror lonode losense vss vss sg13_lv_nmos w=2u l=0.3u
@@ -66,14 +68,11 @@ xlorefo lonode lorefp vdd vdd sg13_lv_pmos w=32u l=0.3u
 xlosrc lomid vbl vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8         ; two I_D, above pump 2 at every corner
 xlosw vbp lonode lomid vdd sg13_lv_pmos w=4u l=0.13u            ; small, for its leakage at ff_hot
 
-* The upper clamp holds vbp while DN is held at the floor, where at ff_hot vctrl sits
-* 0.45 V below vdd and every millivolt of vbp above vctrl costs the ring swing. It
-* needs gain more than speed, so its comparator is long and its ratio only 1.15.
-xhiref hinode vctrl vdd vdd sg13_lv_pmos w=24u l=1u ng=6
-xhisense hisense vbp vdd vdd sg13_lv_pmos w=27.6u l=1u ng=6
+xhiref hinode vctrl vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2
+xhisense hisense vbp vdd vdd sg13_lv_pmos w=10.4u l=0.3u ng=2
 * wide for the same reason as the lower clamp's, so that hinode idles near 0.1 V
-xhidiode hisense hisense vss vss sg13_lv_nmos w=32u l=1u
-xhimirror hinode hisense vss vss sg13_lv_nmos w=32u l=1u
+xhidiode hisense hisense vss vss sg13_lv_nmos w=32u l=0.3u
+xhimirror hinode hisense vss vss sg13_lv_nmos w=32u l=0.3u
 xhisrc himid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8         ; two unit tails, two I_D
 xhisw vbp hinode himid vss sg13_lv_nmos w=4u l=0.13u ng=2
 

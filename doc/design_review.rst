@@ -84,7 +84,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - A bench from power-down release with UP held from hand-off to the vctrl floor, requiring the exact count of M in every fb period; a flow slack of at least 1.9 ns at 275 MHz; a transistor wake at typical.
      - Row divider_chain (divchain bench, every corner); ``make wake``; the flow's slack rule waits for the flow.
-     - Open. divchain counts exactly from release to the ceiling and back to the floor at every corner (cells of 002456e, post of 1934e98). ``make wake`` at tt locked 2.025 us after release on 002456e, once the vbp clamps were made linear, but rings without a lock on b6903da after the pump and detector merges (``runs/wake_tt.txt``, pending row wake_tt). The flow's slack rule waits for the flow.
+     - Closed on the schematic at tt. divchain counts exactly from release to the ceiling and back to the floor at every corner (cells of 002456e, post of 1934e98), and ``make wake`` at tt locks 1.985 us after release (``runs/wake_tt.txt``, the netlists of 6ffb25e), though it still rings near omega_n while the vbp clamps bound pump 2's kicks. The flow's slack rule waits for the flow.
    * - R12
      - divchain at every corner on the first landing, UP held from hand-off: the ring went from 0.86 to 3 GHz at tt while the prescaler sat on the hand-off vbn and vbl, so 3 of 14 fb periods held fewer than M ring cycles (4 of 5 at ss_hot).
      - blocker

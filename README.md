@@ -15,7 +15,7 @@ ragpll is a self-biased integer-N clock synthesizer on IHP SG13G2. It multiplies
            +--------------------------------+
 ```
 
-Every analog block is a schematic on sg13_lv devices, and the VCO core is drawn (layout/vco_core.py) and simulated extracted wherever a bench uses it. The whole loop locks on transistors from 2.5% low at typical, the divider chain counts exactly from power-down release through the ceiling and back to the floor at every corner, and the start-up, range floor, window, bias loop and pump rows hold at all five corners. The transistor wake from power-down does not lock yet, and the loop's damping moves too much over the corners, so these and the other open items stay in `signoff/pending`.
+Every analog block is a schematic on sg13_lv devices, and the VCO core is drawn (layout/vco_core.py) and simulated extracted wherever a bench uses it. The whole loop locks on transistors from 2.5% low at typical, the divider chain counts exactly from power-down release through the ceiling and back to the floor at every corner, and the start-up, range floor, window, bias loop and pump rows hold at all five corners. The transistor wake at typical locks in 1.985 us. The open items stay in `signoff/pending`.
 
 ## Results
 
@@ -49,7 +49,7 @@ The table gives each row at its worst corner. "Extracted" means that the VCO cor
 
 The model's rows (lock_time, model_agreement, the stretch rows), the counters' logic and reset rows and the flow's rows are not built yet.
 
-The transistor wake (`make wake`, tt, M = 40) does not lock within 2.5 us on b6903da (`runs/wake_tt.txt`). After the first overshoot to 1.21 GHz the loop rings near omega_n and ends at 923 MHz. On 002456e, with the vbp clamps made linear but before the pump and detector changes, it locked 2.025 us after release, and the failure log gives why that record was not kept and what each earlier attempt showed.
+The transistor wake (`make wake`, tt, M = 40) locks 1.985 us after power-down release, to within 0.1% of 1.0 GHz over a reference period (`runs/wake_tt.txt`, made on c064082 with the upper vbp clamp that 6ffb25e commits, so with the netlists of 6ffb25e). After the first overshoot to 1.22 GHz the loop still rings near omega_n, with overshoots of 275, 145, 85 and 42 MHz, because the vbp clamps bound pump 2's kicks to about -60 and +100 mV during acquisition. The failure log gives each earlier attempt and its cause.
 
 The ring's ceiling bounds the counters' clock. divchain's shortest div_clk period is 1.32 ns at ff_hot, 1.34 ns at ff_cold, 1.65 ns at tt, 2.09 ns at ss_cold and 2.32 ns at ss_hot (divchain on the cells of 002456e, counted by the post of 1934e98). The counters' register-to-register path estimated from the Liberty views is 2.05 ns slow, 1.38 ns typical and 0.94 ns fast, so each view fits the periods of its own corners, with 0.04 ns to spare at ss_cold. The flow's slack rule will hold the routed counters to these periods.
 

@@ -402,14 +402,14 @@ Fix: none yet. The next hold run at ff_cold saves vbp, vctrl and both clamp gate
 ## Upper clamp let vbp sit 65 mV high at the ff_hot floor (partly fixed)
 Symptom: divchain at ff_hot on the cells of 002456e gave a smallest ring half swing of 0.3175 V, in the last part of the run where DN is held and the floor holds vctrl at 0.874 V, with vbp 65 mV above vctrl. At that vctrl the ring has only about 0.45 V below vdd to swing in.
 Cause: the upper comparator's 1.3 ratio and the low gain of its 0.3 um devices. A DC trial of that state (bias_gen and cp, vctrl held, DN on) needed hinode at 0.49 V to sink pump 2's 61 uA, which the comparator reached only 65 mV past vctrl. A ratio of 1.15, a 16 um switch or 1 um comparator devices alone brought it to 56, 54 and 49 mV, and a 16 um switch with a 1.15 ratio to 44 mV but leaked 1.07 uA in lock.
-Fix: 1 um comparator devices with a 1.15 ratio and the 4 um switch, 38 mV in the DC trial and 767 nA in lock (floor bench, ff_hot). divchain at ff_hot then gives 0.3311 V, still short of 0.35, and 0.4108 V at tt.
+Fix: 1 um comparator devices with a 1.15 ratio and the 4 um switch gave 38 mV in the DC trial and 767 nA in lock (floor bench, ff_hot), and divchain at ff_hot 0.3311 V, still short of 0.35. That comparator cost the wake its lock (see below), so it was taken back, and ff_hot stays at 0.3175 V.
 
 ## hold read an fb edge with no reference edge after it
 Symptom: hold on the cells of b6903da printed phase_error_ps of 7951 at ss_hot and 7938 at ss_cold, and channel 7980 at tt, while the loop had settled and fb rose 39 ps ahead of ref in every period.
 Cause: the run stops one microsecond after the first fb edge, which lands about 20 ps before its reference edge. When fb leads ref by more than that at the end, the last fb edge falls inside the run but its reference edge does not, so it was paired with the reference edge 40 ns before it, and one offset of 40 ns in five made the mean 8 ns.
 Fix: the phase window ends half a reference period after the last reference edge. Applied to the same runs it gives -47.0 ps at ss_hot, -64.1 ps at ss_cold and -18.8 ps for channel at tt, and leaves tt, ff_hot and ff_cold as they were.
 
-## Wake rings again after the pump and detector merges (not fixed)
+## Wake rang again after the pump and detector merges
 Symptom: `make wake` at tt on 002456e (linear vbp clamps) locked 2.025 us after release, its overshoots falling from 277 to 175, 100 and 50 MHz. On b6903da, which adds pump 1's DN cascode, the new detector, the pump-2 tails that follow the ring's vbp gain and the upper clamp at a 1.15 ratio, the overshoots fall only from 213 to 203, 163, 130, 113 and 83 MHz, and the run ends at 923 MHz without a lock. The run on 002456e named a later commit in its record, because the record's commit was read at the end of the run, so that record was not kept and benches/wake.py now reads it at the start.
 Cause: not separated. In both runs the clamps hold vbp within about -60 and +100 mV of vctrl while pump 2 kicks, so the proportional path saturates during acquisition and the large-signal damping depends on where the clamps act, which the upper clamp's new ratio moved, and on pump 2's current as vctrl swings, which the new tails moved.
-Fix: none yet. Each change needs its own wake run (about 35 minutes of one core) to find which one cost the damping.
+Fix: the upper clamp is back at a 1.3 ratio on 0.3 um devices. A wake on c064082 with only that change (the netlists of 6ffb25e) locks 1.985 us after release, with overshoots of 275, 145, 85 and 42 MHz (runs/wake_tt.txt), so the 1.15 ratio had cost the damping, because it clipped the DN kicks sooner.

@@ -63,7 +63,7 @@ The design review's findings and their status are in `doc/design_review.rst`, an
 
 ## Using it
 
-`make` builds what the benches need (the divider for ngspice's d_cosim, through `ngspice vlnggen`). `make test` runs the measurement tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`. `make signoff` runs the main configuration alone, `make runs` rewrites the review runs under `runs/`, `make wake` runs the full transistor wake at typical (about 25 minutes of one core), and `make tables` regenerates the device and delay tables in `tables/`.
+`make` builds what the benches need (the divider for ngspice's d_cosim, through `ngspice vlnggen`). `make test` runs the measurement tests, then `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`. `make signoff` runs the main configuration alone, `make runs` rewrites the review runs under `runs/`, `make wake` runs the full transistor wake at typical (about 35 minutes of one core), `make runs/crossings.txt` runs each block's shortest bench at the crossed cases (about an hour of one core, outside CI), and `make tables` regenerates the device and delay tables in `tables/`.
 
 `signoff` is a tool the project needs; it is installed on the machine and is not part of this repository. Its last line gives the verdict, and only SIGNOFF PASS is signed off. The verdict is meant to be SIGNOFF OPEN, which means that every failing item is on the pending list.
 

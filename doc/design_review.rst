@@ -96,13 +96,13 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - blocker
      - The start-up detector stays armed after hand-off as a range floor, off above it.
      - divchain's DN half (floor frequency, zero miscounts, every corner); ``make wake`` at tt; the floor deck's leakage.
-     - Floor closed on the schematic: range_floor is 389.6 MHz (ss_cold) to 512 MHz (ff_cold) with zero miscounts at every corner (4c0860a). The wake no longer stalls at the bottom of the range but does not lock (see C1).
+     - Closed on the schematic: range_floor is 395.4 MHz (ss_cold) to 620.4 MHz (ff_cold) with zero miscounts at every corner (divchain on the cells of 002456e, post of 1934e98), and the wake at tt no longer stalls at the bottom of the range and locks (see C1).
    * - R14
      - Pump-kick run at ss_hot: below about 0.55 V of input swing the converter stopped toggling.
      - major
      - Both converters toggle from 0.35 V of swing at every corner.
      - divchain counts div_clk through the converter over the whole range at every corner.
-     - Closed on the schematic: divchain counts every div_clk edge through the converter at every corner, with the prescaler's smallest swing 0.447 V (ff_hot, 4c0860a).
+     - Closed on the schematic: divchain counts every div_clk edge through the converter at every corner, with the prescaler's smallest swing 0.440 V (ff_hot, cells of 002456e, post of 1934e98).
    * - R15
      - R3 run at tt: zeta = 1.42 and omega_n / omega_ref = 1/10.8, because y was set for a C1 above the area budget; Gardner's margin fell to 1.1.
      - major

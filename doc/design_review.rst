@@ -114,19 +114,19 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - The search spans the window measured at the same corner; more UP headroom at ss_hot until the schematic reaches 1.2 GHz; the ss_cold low end oscillates.
      - Rows settling, phase_error, hold_frequency, vco_low, vco_high and bias_phase_margin at all five corners.
-     - Partly closed. The search spans each corner's window, and hold on the cells of b6903da settles at every corner (0.44 us at tt, 0.52 us at ss_hot, 0.32 us at ss_cold, 0.44 us at ff_hot, 0.40 us at ff_cold) and ends within 261 ppm of 1.0 GHz. phase_error misses at ss_hot (-47.0 ps) and ss_cold (-64.1 ps) against 30 (pending row phase_error). vco_low and vco_high are met on the extracted core at every corner (vco on the cells of 690cfd3, 1156 MHz at ss_hot). The schematic's 1.2 GHz margin at ss_hot has not been rerun since the window rework (pending row vco_high_margin).
+     - Partly closed. The search spans each corner's window, and hold settles at every corner (0.36 to 0.52 us) and ends within 122 ppm of 1.0 GHz (clean-clone run of 6ffb25e). phase_error misses at ss_cold (-61.6 ps) and ss_hot (-49.4 ps) against 30 (pending row phase_error). vco_low and vco_high are met on the extracted core at every corner (1156.6 MHz at ss_hot). The schematic's 1.2 GHz margin at ss_hot has not been rerun since the window rework (pending row vco_high_margin).
    * - R17
      - At the 0.71 ns reset overlap, 3% pump mismatch gives 21 ps, and the PFD's input offset under mismatch adds a skew no bench measured.
      - major
      - A static phase error budget of 21 ps (pump), 5 ps (PFD skew) and 2 ps (floor leakage), and an offset bench.
      - Project row pfd_cp_offset (offset bench, pfd and cp with real edges, 50 samples at tt, mean plus and minus 3 sigma within 30 ps).
-     - Open. The full-swing detector brought mean plus and minus 3 sigma from -98.6 to 163.3 ps down to -20.0 to 72.5 ps (c3d3615), and pump 1's DN switch under a cascode brought the pumps' mean from 27.4 to 8.0 ps, giving -38.7 to 53.8 ps (468ba28). The detector's own sigma of 12.8 ps now dominates.
+     - Open. Mean plus and minus 3 sigma is -26.0 to 36.8 ps (clean-clone run of 6ffb25e), from -20.0 to 72.5 ps on c3d3615. Pump 1's DN switch under a cascode brought the pumps' mean from 27.4 to about 8 ps, and the detector's shared clear shifter and direct slave clear brought its sigma from 12.8 to 4.2 ps. The pumps' sigma of about 10 ps is what is left.
    * - R18
      - divchain at tt, UP held: the ring's differential output fell below 20 mV from 210 to 330 ns and restarted near 4 GHz, and the zero-crossing count read numerical noise as edges.
      - blocker
      - vbp clamped to vctrl within a fixed margin in both directions, so the ring and the prescaler keep 0.35 V of swing with either pump held on; edges counted with hysteresis.
      - divchain's longest ring period (project row ring_gap) and smallest swings; the kick run; a test of the edge counter on a flat signal with sub-millivolt noise.
-     - Partly closed. The clamps are linear now, with short sensing paths, so they no longer cut pump 2's kicks to a few tenths or kick back after them (failure log). The ring never stops (ring_gap 1.0 at every corner), the edge counter's test on a flat noisy signal gives no edge, and ring_swing is 0.357 V or more at four corners (divchain on the cells of 002456e, counted by the post of 1934e98), 0.416 V at ss_cold where it was 0.2654 V. At ff_hot it is 0.3175 V with DN held at the floor, where the upper clamp lets vbp sit 65 mV above vctrl (pending row ring_swing). vbp_clamp_lock is 651 nA at ff_hot (floor, 002456e) against 1000.
+     - Partly closed. The clamps are linear now, with short sensing paths, so they no longer cut pump 2's kicks to a few tenths or kick back after them (failure log), and the wake at tt locks (C1). The ring never stops (ring_gap 1.0 at every corner) and the edge counter's test on a flat noisy signal gives no edge. ring_swing is 0.487 V at ss_cold, where it was 0.2654 V, and 0.391 V at ss_hot, but 0.3049 V at ff_hot, 0.3277 V at ff_cold and 0.3499 V at tt (clean-clone run of 6ffb25e), where pump 2 now carries more current (pending row ring_swing). vbp_clamp_lock is 649 nA at ff_hot against 1000.
    * - R19
      - ss_hot: the hand-off level that the floor keeps gives 0.48 V of swing, where the converter already sticks, so div_clk never toggles and run never rises.
      - blocker
@@ -144,4 +144,4 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - The vbp clamp and a lower vctrl clamp bound the ceiling: at least 1.2 GHz at ss_hot, at most four times the counters' shortest period.
      - divchain prints the ceiling and the shortest div_clk period at every corner; the flow's slack rule follows from it.
-     - Partly closed. The ceiling is 1729 MHz at ss_hot and 3038 MHz at ff_hot, and the shortest div_clk periods are 2.32 ns at ss_hot, 2.09 ns at ss_cold, 1.65 ns at tt, 1.34 ns at ff_cold and 1.32 ns at ff_hot (divchain on the cells of 002456e, counted by the post of 1934e98). Against the estimates of the counters' path from the Liberty views (2.05 ns slow, 1.38 ns typical, 0.94 ns fast) every corner now fits its view. The flow does not exist yet (pending row flow_setup_margin).
+     - Partly closed. The ceiling is 1492.5 MHz at ss_hot and 2725.6 MHz at ff_cold, and the shortest div_clk periods are 2.68 ns at ss_hot, 2.44 ns at ss_cold, 1.88 ns at tt, 1.49 ns at ff_hot and 1.47 ns at ff_cold (clean-clone run of 6ffb25e). Against the estimates of the counters' path from the Liberty views (2.05 ns slow, 1.38 ns typical, 0.94 ns fast) every corner fits its view. The flow does not exist yet (pending row flow_setup_margin).

@@ -19,39 +19,39 @@ Every analog block is a schematic on sg13_lv devices, and the VCO core is drawn 
 
 ## Results
 
-The table gives each row at its worst corner. "Extracted" means that the VCO core came from the extracted layout and the other blocks from their schematics. Runs named by commit: 4c0860a is a whole `signoff run` of `signoff/ragpll.toml` and `signoff/vco_core.toml` on a clean clone, and the others are single-bench `signoff sim` runs. A figure from 4c0860a for startup was made at reltol 1e-4, and that bench now runs at 1e-3, which moved no figure by more than 0.3% at tt (fa79443). divchain runs at 1e-4, because at 1e-3 its post failed at ff_cold.
+The table gives each row at its worst corner, from the whole `.ci/run` of 6ffb25e on a clean clone (all five corners; cp_mismatch and pfd_cp_offset from 50 mismatch samples at tt). "Extracted" means that the VCO core came from the extracted layout and the other blocks from their schematics.
 
-| Row | Limit | Worst figure | Corner | Bench | Commit | Netlist |
-|---|---|---|---|---|---|---|
-| settling | at most 0.6 us | no settling, 2.29% off at 1 us, missed | ss_cold | hold | aa3ee6e | extracted |
-| phase_error | within 30 ps | 43.1 ps, missed (35.1 ps at ff_hot) | ss_hot | hold | aa3ee6e | extracted |
-| hold_frequency | within 1000 ppm | 22886 ppm, missed | ss_cold | hold | aa3ee6e | extracted |
-| channel_39 | within 1000 ppm | 36.9 ppm | tt | channel | aa3ee6e | extracted |
-| vco_low | at most 810 MHz | 581.3 MHz | ff_hot | vco | 4c0860a | extracted |
-| vco_high | at least 1100 MHz | 1161.2 MHz | ss_hot | vco | 4c0860a | extracted |
-| cp_mismatch | within 3% at 3 sigma | -2.81% | tt, 50 samples | cp | 4c0860a | schematic |
-| bias_phase_margin | at least 45 deg | 77.9 deg | ff_cold | biasloop | 4c0860a | schematic |
-| bias_startup | at most 200 ns | 124.9 ns | ss_hot | startup | 4c0860a | extracted |
-| startup_drift | within 10 mV | 0.28 mV | ff_hot | startup | 4c0860a | extracted |
-| startup_frequency | 300 to 800 MHz | 687.3 MHz | ff_cold | startup | 4c0860a | extracted |
-| divider_chain | 0 miscounts | 0 | every corner | divchain | 4c0860a | extracted |
-| ring_gap | at most 1 | 1.0 | every corner | divchain | 4c0860a | extracted |
-| range_floor | 300 to 700 MHz | 389.6 MHz | ss_cold | divchain | 4c0860a | extracted |
-| ring_swing | at least 0.35 V | 0.2654 V, missed | ss_cold | divchain | 4c0860a | extracted |
-| prescaler_swing | at least 0.35 V | 0.447 V | ff_hot | divchain | 4c0860a | extracted |
-| ceiling | at least 1200 MHz | 2243 MHz | ss_hot | divchain | 4c0860a | extracted |
-| floor_leakage | at most 2 nA | 0.39 nA | ff_hot | floor | 4c0860a | schematic |
-| vbp_clamp_lock | at most 1000 nA | 35.3 nA | ff_hot | floor | 4c0860a | schematic |
-| prescaler_speed | at least 1.3 | 0.829, missed | tt | prescaler | f7e0179 | extracted |
-| pfd_cp_offset | within 30 ps at 3 sigma | -20.0 to 72.5 ps, missed | tt, 50 samples | offset | c3d3615 | schematic |
-| active_power | at most 7 mW | analog part 4.72 mW, divider not added | tt | hold | aa3ee6e | extracted |
-| pd_current | at most 20 uA | analog part 2.65 uA, divider not added | ff_hot | pd | 4c0860a | extracted |
+| Row | Limit | Worst figure | Corner | Bench | Netlist |
+|---|---|---|---|---|---|
+| settling | at most 0.6 us | 0.52 us | ss_hot | hold | extracted |
+| phase_error | within 30 ps | -61.6 ps, missed (-49.4 ps at ss_hot) | ss_cold | hold | extracted |
+| hold_frequency | within 1000 ppm | 121.4 ppm | tt | hold | extracted |
+| channel_39 | within 1000 ppm | 37 ppm | tt | channel | extracted |
+| vco_low | at most 810 MHz | 579.1 MHz | ff_hot | vco | extracted |
+| vco_high | at least 1100 MHz | 1156.6 MHz | ss_hot | vco | extracted |
+| cp_mismatch | within 3% at 3 sigma | -2.30% | tt, 50 samples | cp | schematic |
+| bias_phase_margin | at least 45 deg | 78.9 deg | ff_cold | biasloop | schematic |
+| bias_startup | at most 200 ns | 125.9 ns | ss_hot | startup | extracted |
+| startup_drift | within 10 mV | 0.46 mV | ff_hot | startup | extracted |
+| startup_frequency | 300 to 800 MHz | 686.7 MHz | ff_cold | startup | extracted |
+| divider_chain | 0 miscounts | 0 | every corner | divchain | extracted |
+| ring_gap | at most 1 | 1.0 | every corner | divchain | extracted |
+| range_floor | 300 to 700 MHz | 395.6 to 647.0 MHz | ss_cold, ff_cold | divchain | extracted |
+| ring_swing | at least 0.35 V | 0.3049 V, missed (0.3277 V ff_cold, 0.3499 V tt) | ff_hot | divchain | extracted |
+| prescaler_swing | at least 0.35 V | 0.431 V | ff_hot | divchain | extracted |
+| ceiling | at least 1200 MHz | 1492.5 MHz | ss_hot | divchain | extracted |
+| floor_leakage | at most 2 nA | 0.28 nA | ff_hot | floor | schematic |
+| vbp_clamp_lock | at most 1000 nA | 649.5 nA | ff_hot | floor | schematic |
+| prescaler_speed | at least 1.3 | 0.795, missed | ff_cold | prescaler | extracted |
+| pfd_cp_offset | within 30 ps at 3 sigma | -26.0 to 36.8 ps, missed | tt, 50 samples | offset | schematic |
+| active_power | at most 7 mW | analog part 5.17 mW, divider not added | tt | hold | extracted |
+| pd_current | at most 20 uA | analog part 3.31 uA, divider not added | ff_hot | pd | extracted |
 
 The model's rows (lock_time, model_agreement, the stretch rows), the counters' logic and reset rows and the flow's rows are not built yet.
 
 The transistor wake (`make wake`, tt, M = 40) locks 1.985 us after power-down release, to within 0.1% of 1.0 GHz over a reference period (`runs/wake_tt.txt`, made on c064082 with the upper vbp clamp that 6ffb25e commits, so with the netlists of 6ffb25e). After the first overshoot to 1.22 GHz the loop still rings near omega_n, with overshoots of 275, 145, 85 and 42 MHz, because the vbp clamps bound pump 2's kicks to about -60 and +100 mV during acquisition. The failure log gives each earlier attempt and its cause.
 
-The ring's ceiling bounds the counters' clock. divchain's shortest div_clk period is 1.32 ns at ff_hot, 1.34 ns at ff_cold, 1.65 ns at tt, 2.09 ns at ss_cold and 2.32 ns at ss_hot (divchain on the cells of 002456e, counted by the post of 1934e98). The counters' register-to-register path estimated from the Liberty views is 2.05 ns slow, 1.38 ns typical and 0.94 ns fast, so each view fits the periods of its own corners, with 0.04 ns to spare at ss_cold. The flow's slack rule will hold the routed counters to these periods.
+The ring's ceiling bounds the counters' clock. divchain's shortest div_clk period is 1.47 ns at ff_cold, 1.49 ns at ff_hot, 1.88 ns at tt, 2.44 ns at ss_cold and 2.68 ns at ss_hot (clean-clone run of 6ffb25e). The counters' register-to-register path estimated from the Liberty views is 2.05 ns slow, 1.38 ns typical and 0.94 ns fast, so each view fits the periods of its own corners. The flow's slack rule will hold the routed counters to these periods.
 
 The loop ratios of the R3 run (`runs/r3_operating_point.txt`, 29df447) are 1/11.75 and zeta = 0.996 at tt against 1/12 and 1.0. Pump 2's tails follow the ring's gain from vbp, so zeta stays between 0.958 and 1.031 at every corner, while omega_n / omega_ref reaches 1/13.48 at ss_hot and 1/10.73 at ff_cold.
 

@@ -67,7 +67,7 @@ The design review's findings and their status are in `doc/design_review.rst`, an
 
 `signoff` is a tool the project needs; it is installed on the machine and is not part of this repository. Its last line gives the verdict, and only SIGNOFF PASS is signed off. The verdict is meant to be SIGNOFF OPEN, which means that every failing item is on the pending list.
 
-`.ci/run` installs what the checks use (Debian packages and the Python packages of `requirements.txt`, in a venv under `build/`) and runs `make test`. The previous landing's CI took 3911 s (65 minutes) on a clean clone. Since then the long decks run at reltol 1e-3 and the start-point search is shorter. A whole `.ci/run` of d6204d1 on a clean clone with an empty HOME, on 8 cores, ran past 60 minutes, held up by the prescaler bench at ff_cold, and its spec stage showed divchain failing at ff_cold at reltol 1e-3, which 11ce178 undoes. That commit has not been through a whole run. It has not been timed under `taskset -c 0-1`. An estimate from the single-bench runs, about 290 CPU minutes in all, gives some 145 minutes on 2 cores, over the 120 allowed (pending row ci_two_cores).
+`.ci/run` installs what the checks use (Debian packages and the Python packages of `requirements.txt`, in a venv under `build/`) and runs `make test`. A whole `.ci/run` of 6ffb25e on a clean clone with an empty HOME took 2867 s (47 minutes) on 8 cores and ended SIGNOFF OPEN on both configurations. Its spec stage took 2094 s, the planted faults 491 s and the vco_core configuration about 4 minutes. It has not been timed under `taskset -c 0-1` (pending row ci_two_cores).
 
 ## Layout of the repository
 

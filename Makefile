@@ -66,6 +66,6 @@ runs/r7_window.txt: all
 runs/crossings.txt: all
 	$(PYTHON) -m ragpll.crossings --out $@
 
-# full transistor wake at typical, outside CI (about 25 minutes of one core)
+# full transistor wake at typical, outside CI (about 35 minutes of one core)
 wake: all
 	$(PYTHON) benches/wake.py --corner tt --out runs/wake_tt.txt

@@ -20,8 +20,12 @@ aout [drun dfb dmc] [run_q fb_q mc_q] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=40p t_fall=40p)
 
 * kit buffers to the analog blocks
+* fb leaves through a buf_4: the detector's inverter pairs delay a slow edge more than
+* the reference's, and a buf_1's edge put fb 16 ps (tt) to 72 ps (ss_cold) early at lock
+* against 7 to -3 ps with both inputs on like edges (offset deck with fb through each
+* buffer, nominal devices); a buf_4 gives -1 to 20 ps, a buf_8 7 to 28 ps.
 xbrun run run_q vdd vss sg13g2_buf_1
-xbfb fb fb_q vdd vss sg13g2_buf_1
+xbfb fb fb_q vdd vss sg13g2_buf_4
 xbmc mc mc_q vdd vss sg13g2_buf_1
 
 * div_clk loads a kit flop's clock pin

@@ -1,5 +1,5 @@
 * offset: phase offset of zero net charge on C1, pfd and cp at lock
-.param vlock=0.579 mirstart=0.912
+.param vlock=0.549 mirstart=0.9156
 .param skewa=0 skewb=60p skewc=120p
 .csparam skewa={skewa} skewb={skewb} skewc={skewc} mirstart={mirstart}
 

@@ -112,7 +112,12 @@ xc1d vctrl vdd cap_cmim w=70u l=70u
 xc2 vbp vdd cap_cmim w=42.4u l=42.4u
 
 * power-down clamp of vctrl
-xclamp vctrl pdb vdd vdd sg13_lv_pmos w=4u l=0.13u
+* Two off PMOS with the node between them pulled to vss, so that the one on vctrl sits
+* at a reverse gate bias. One plain 4 um device leaked enough at ff_hot to move the
+* phase offset of lock by 16.5 ps (offset deck, nominal devices).
+xclamp vctrl pdb clampmid vdd sg13_lv_pmos w=4u l=0.13u
+xclampb clampmid pdb vdd vdd sg13_lv_pmos w=4u l=0.13u
+xclampdrop clampmid pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * wire load estimate
 cwmir1 mir1 vss 5f

@@ -413,3 +413,13 @@ Fix: the phase window ends half a reference period after the last reference edge
 Symptom: `make wake` at tt on 002456e (linear vbp clamps) locked 2.025 us after release, its overshoots falling from 277 to 175, 100 and 50 MHz. On b6903da, which adds pump 1's DN cascode, the new detector, the pump-2 tails that follow the ring's vbp gain and the upper clamp at a 1.15 ratio, the overshoots fall only from 213 to 203, 163, 130, 113 and 83 MHz, and the run ends at 923 MHz without a lock. The run on 002456e named a later commit in its record, because the record's commit was read at the end of the run, so that record was not kept and benches/wake.py now reads it at the start.
 Cause: not separated. In both runs the clamps hold vbp within about -60 and +100 mV of vctrl while pump 2 kicks, so the proportional path saturates during acquisition and the large-signal damping depends on where the clamps act, which the upper clamp's new ratio moved, and on pump 2's current as vctrl swings, which the new tails moved.
 Fix: the upper clamp is back at a 1.3 ratio on 0.3 um devices. A wake on c064082 with only that change (the netlists of 6ffb25e) locks 1.985 us after release, with overshoots of 275, 145, 85 and 42 MHz (runs/wake_tt.txt), so the 1.15 ratio had cost the damping, because it clipped the DN kicks sooner.
+
+## Static phase error at the slow corners came from fb's edge
+Symptom: hold on 6ffb25e put fb 49.4 ps (ss_hot) and 61.6 ps (ss_cold) ahead of ref in lock, and 18.5 ps at tt, while the offset deck, with ref and fb both through 1 kohm from 50 ps edges, gave the detector and pumps only 7 to -3 ps at the same corners once vctrl was held at each corner's 1.0 GHz point (0.549 V at tt, 0.381 V at ss_hot, 0.353 V at ss_cold, nominal devices, scratch copies of the deck on fa30830).
+Cause: in the whole loop fb reaches the detector from the divider through a kit buf_1, whose edge at ss_hot is several times slower than the reference's. The detector's input NOR delays a slow edge more, so the loop settles with fb's mid-supply crossing early. The same offset deck with fb through a buf_1 gave -16.3 (tt), -48.7 (ss_hot), -72.4 (ss_cold), 7.5 (ff_hot) and -4.5 ps (ff_cold) at the pins, the hold figures within 11 ps. The deck's fixed vctrl of 0.579 V was also stale, about 850 MHz on the current cells, and at the slow corners outside the window.
+Fix: fb leaves the divider through a buf_4 (-1 to 20 ps in the same deck, a buf_8 7 to 28 ps), and the offset deck holds vctrl at the 1.0 GHz point of tt. hold then gave 9.6 ps at tt, 1.9 ps at ss_hot and -7.0 ps at ss_cold (fa30830).
+
+## vctrl's power-down clamp leaked at ff_hot
+Symptom: the offset deck at ff_hot with nominal devices put the pumps' share at 24.8 ps, against 3.5 to 6.4 ps at the other corners.
+Cause: the power-down clamp on vctrl was one 4/0.13 um PMOS at zero gate drive, which at ff_hot and 100 C leaks several nanoamps into vctrl, and the loop answers with longer UP pulses. The same deck without the clamp gave 8.3 ps, with two stacked devices 15.1 ps.
+Fix: two stacked PMOS with the node between them pulled to vss while the clamp is off, so that the device on vctrl sits at a reverse gate bias. The deck then gives 8.3 ps, as without the clamp.

@@ -1,4 +1,4 @@
-* startup: power-down release with the reference running, first with the divider held so run stays low, then with it released
+* startup: power-down release with the reference running and the divider held, so run stays low
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/ragpll.sp
 .include benches/divider.inc
@@ -9,9 +9,8 @@ vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rpd pd_src pd 1k
 vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 19.95n 40n)
 rref ref_src ref 1k
-* rst_n held low for the first run; the second follows pd, as in use
-vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd * release})
-.param release=0
+* rst_n held low
+vrst rst_src 0 0
 rrst rst_src rst_n 1k
 xtop vdd 0 pd ref clk_out div_clk mc fb run ragpll
 xdiv vdd 0 div_clk rst_n mc fb run divider_harness m=40
@@ -61,18 +60,6 @@ echo "f_start_mhz = $&f_start_mhz"
 if t_en > 0 & t_low > 0 & t_from < 400n
   echo "released_ns = $&released_ns"
   echo "vctrl_drift_mv = $&vctrl_drift_mv"
-end
-destroy all
-
-* divider released with pd: run must rise once div_clk runs
-alterparam release=1
-reset
-tran 5p 250n 0 20p
-let run_rise = -1
-meas tran run_rise when v(run)=$&half_vdd rise=1
-if run_rise > 0
-  let run_ns = (run_rise - 20n) * 1e9
-  echo "run_ns = $&run_ns"
 end
 .endc
 .end

@@ -76,6 +76,26 @@ xhimirror hinode hisense vss vss sg13_lv_nmos w=32u l=0.3u
 xhisrc himid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8         ; two unit tails, two I_D
 xhisw vbp hinode himid vss sg13_lv_nmos w=4u l=0.13u ng=2
 
+* upper vbp clamp to the floor's level
+* Near the floor the loads have the least headroom, and a held DN let vbp sit 65 mV
+* above vctrl there, where the ring lost 1.4 mV of swing per millivolt. This clamp
+* compares vbp, through a copy of the floor's sensing device, with 0.8 of the floor's
+* own reference current, so it acts only once vbp is a few tens of millivolts above
+* the floor's trip point. Acquisition kicks sit well below that level, so they are
+* left to the comparator above. The long devices give the gain that the short ones
+* cannot, and this path only has to hold a slow, held pump.
+* absr carries the fvr current, the difference of sref's copy and fvd's
+xabsfv absr fvg vdd vdd sg13_lv_pmos w=4u l=0.3u
+xabssref absr sref vss vss sg13_lv_nmos w=2u l=1u
+xabsd absr absr vdd vdd sg13_lv_pmos w=4u l=1u
+xabsref absnode absr vdd vdd sg13_lv_pmos w=8.6u l=1u
+xabssense abssense vbp vdd vdd sg13_lv_pmos w=4u l=0.3u
+xabsdiode abssense abssense vss vss sg13_lv_nmos w=8u l=1u
+xabsmirror absnode abssense vss vss sg13_lv_nmos w=8u l=1u
+xabssw vbp absnode himid vss sg13_lv_nmos w=8u l=0.13u ng=2
+* held off until the floor first trips, because vbp follows vctrl down from vdd at start-up
+xabsclr absnode stb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
 * start-up and range floor
 * The reference runs from a poly resistor whenever pd is low. Its current is
 * (vdd - Vgs) / R, which moves far less over the corners than a long PMOS at full gate

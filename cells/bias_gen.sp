@@ -63,8 +63,8 @@ xloref lorefd vctrl vdd vdd sg13_lv_pmos w=10.4u l=0.3u ng=2
 xlorefd lorefd lorefd vss vss sg13_lv_nmos w=2u l=0.3u
 xlorefm lorefp lorefd vss vss sg13_lv_nmos w=2u l=0.3u
 * Wide, so that it sits near weak inversion and lonode idles within 0.2 V of vdd.
-* At 32 um its drain slowed lonode, and a held UP at ff_hot took vbp 58 mV below vctrl
-* for a few cycles before the clamp caught it. At 16 um lonode idles just as high.
+* 16 um keeps that idle level in lock at ff_hot and lets the clamp catch a held UP
+* sooner than 32 um did (62 mV of overshoot below vctrl at ff_hot became 58 mV).
 xlorefp lorefp lorefp vdd vdd sg13_lv_pmos w=16u l=0.3u
 xlorefo lonode lorefp vdd vdd sg13_lv_pmos w=16u l=0.3u
 xlosrc lomid vbl vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8         ; two I_D, above pump 2 at every corner

@@ -413,3 +413,19 @@ Fix: the phase window ends half a reference period after the last reference edge
 Symptom: `make wake` at tt on 002456e (linear vbp clamps) locked 2.025 us after release, its overshoots falling from 277 to 175, 100 and 50 MHz. On b6903da, which adds pump 1's DN cascode, the new detector, the pump-2 tails that follow the ring's vbp gain and the upper clamp at a 1.15 ratio, the overshoots fall only from 213 to 203, 163, 130, 113 and 83 MHz, and the run ends at 923 MHz without a lock. The run on 002456e named a later commit in its record, because the record's commit was read at the end of the run, so that record was not kept and benches/wake.py now reads it at the start.
 Cause: not separated. In both runs the clamps hold vbp within about -60 and +100 mV of vctrl while pump 2 kicks, so the proportional path saturates during acquisition and the large-signal damping depends on where the clamps act, which the upper clamp's new ratio moved, and on pump 2's current as vctrl swings, which the new tails moved.
 Fix: the upper clamp is back at a 1.3 ratio on 0.3 um devices. A wake on c064082 with only that change (the netlists of 6ffb25e) locks 1.985 us after release, with overshoots of 275, 145, 85 and 42 MHz (runs/wake_tt.txt), so the 1.15 ratio had cost the damping, because it clipped the DN kicks sooner.
+
+## Stronger upper comparator clipped the typical kicks as well
+Symptom: a DC trial of bias_gen and cp with vctrl held and DN on (the cells of fa30830 with the upper clamp edited, not committed) gave vbp 67.5 mV above vctrl at the ff_hot floor (vctrl = 0.874 V). A 16 um upper switch brought it to 56.0 mV and 1 um comparator devices at the 1.3 ratio to 50.2 mV. With 150 uA pushed into vbp at the tt lock point (vctrl = 0.577 V) the same two cells held vbp at 67.3 and 61.4 mV above vctrl, against 81.9 mV on fa30830, so they would have clipped pump 2's DN kicks sooner in acquisition.
+Cause: the held-DN floor and an acquisition kick load the comparator alike. Its reference device carries 31 uA at the ff_hot floor and 69 uA at the tt lock point, and pump 2 carries about 0.95 of the unit tail in both, so more gain or a stronger switch moves both. A transient trial of the ring with vctrl held at 0.874 V (ff_hot) gave 0.392 V of swing with the pumps idle and 0.297 V with DN held, so the ring loses about 1.4 mV of swing per millivolt of offset there.
+Fix: a separate upper clamp that compares vbp with the floor's own reference and acts only a few tens of millivolts above the floor's trip point, so the comparator that shapes the kicks is unchanged. The DC trial gives 23.9 mV at the ff_hot floor, 29.8 mV at ff_cold and 39.3 mV at tt, and the same 81.9 mV at the tt lock point. divchain on e8eadbc: ff_hot 0.3175 V (0.3048 V on fa30830), ff_cold 0.3666 V, tt 0.3753 V, with the smallest swing now at the onset of the held UP (below).
+After each floor trip the new clamp lets vbp ring for about 20 ns at a period near 7 ns and about 12 mV (divchain at ff_cold on e8eadbc). The ring keeps 0.45 V of swing through it.
+
+## Held UP overshoots at the ff_hot hand-off level (partly fixed)
+Symptom: divchain at ff_hot on e8eadbc gave its smallest ring swing, 0.3175 V, at 152.2 ns, two cycles after UP is held at the hand-off level (vctrl = 0.838 V). vbp dips 58 mV below vctrl there before the lower clamp settles at 38 mV. On fa30830 the same cycles gave 0.3214 V. A trial deck (bias_gen, cp and the schematic ring, vctrl held at 0.84 V, UP held from 20 ns) gave 0.309 V at the onset and 0.376 V once settled, and 0.332 V even at the ff_hot 1.0 GHz point (0.80 V).
+Cause: vbp falls at about 25 mV/ns for almost 3 ns before the lower switch conducts, because lonode idles within 0.2 V of vdd to keep the clamp's lock current down. In the trial deck, lorefp and lorefo at 8, 10, 12 and 14 um gave onset swings of 0.357, 0.347, 0.339 and 0.332 V, but 1.41, 1.04, 0.82 and 0.67 uA of lower-clamp current in lock at ff_hot (0.59 uA at 32 um). An 8 um switch gave 0.329 V and 1.01 uA, twice the comparator current 0.359 V and 1.27 uA, 8 um mirrors with a 0.2 um switch 0.336 V and 0.84 uA, and 32 um mirrors in two or four fingers 0.275 V.
+Fix: partial. lorefp and lorefo are 16 um, which keeps the lock current (0.586 uA in the trial deck, vbp_clamp_na 657 nA from the floor bench on 058dc04) and gives 0.327 V at the onset in the trial deck. Over a 13 ns UP kick at the tt lock point the integral of vbp - vctrl grows from 616 to 676 mV ns, so acquisition kicks are clipped less, not more. divchain at ff_hot on 95bd536 gives 0.3303 V, still short of 0.35 V.
+
+## ring_gap at ss_cold compares one floor trip with another (not fixed)
+Symptom: divchain at ss_cold on 95bd536 gave ring_gap_ratio = 1.0004. The longest held period was 2.5092 ns at 474.2 ns, the first floor trip, which falls before the bench's floor window (the last 150 ns), and the longest in the window was 2.5081 ns at 613.6 ns.
+Cause: with DN held the floor trips about every 46 ns, and the longest period of each trip differs by a few picoseconds (2.5002 to 2.5092 ns here, 2.5183 to 2.5279 ns in the clean-clone run of 6ffb25e, where the largest happened to fall inside the window). The ring does not stall.
+Fix: none yet.

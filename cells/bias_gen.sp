@@ -62,9 +62,11 @@ xlomirror lonode losense vss vss sg13_lv_nmos w=2u l=0.3u
 xloref lorefd vctrl vdd vdd sg13_lv_pmos w=10.4u l=0.3u ng=2
 xlorefd lorefd lorefd vss vss sg13_lv_nmos w=2u l=0.3u
 xlorefm lorefp lorefd vss vss sg13_lv_nmos w=2u l=0.3u
-* wide, so that it sits near weak inversion and lonode idles within 0.2 V of vdd
-xlorefp lorefp lorefp vdd vdd sg13_lv_pmos w=32u l=0.3u
-xlorefo lonode lorefp vdd vdd sg13_lv_pmos w=32u l=0.3u
+* Wide, so that it sits near weak inversion and lonode idles within 0.2 V of vdd.
+* 16 um keeps that idle level in lock at ff_hot and lets the clamp catch a held UP
+* sooner than 32 um did (62 mV of overshoot below vctrl at ff_hot became 58 mV).
+xlorefp lorefp lorefp vdd vdd sg13_lv_pmos w=16u l=0.3u
+xlorefo lonode lorefp vdd vdd sg13_lv_pmos w=16u l=0.3u
 xlosrc lomid vbl vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8         ; two I_D, above pump 2 at every corner
 xlosw vbp lonode lomid vdd sg13_lv_pmos w=4u l=0.13u            ; small, for its leakage at ff_hot
 
@@ -75,6 +77,26 @@ xhidiode hisense hisense vss vss sg13_lv_nmos w=32u l=0.3u
 xhimirror hinode hisense vss vss sg13_lv_nmos w=32u l=0.3u
 xhisrc himid vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8         ; two unit tails, two I_D
 xhisw vbp hinode himid vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* upper vbp clamp to the floor's level
+* Near the floor the loads have the least headroom, and a held DN let vbp sit 65 mV
+* above vctrl there, where the ring lost 1.4 mV of swing per millivolt. This clamp
+* compares vbp, through a copy of the floor's sensing device, with 0.8 of the floor's
+* own reference current, so it acts only once vbp is a few tens of millivolts above
+* the floor's trip point. Acquisition kicks sit well below that level, so they are
+* left to the comparator above. The long devices give the gain that the short ones
+* cannot, and this path only has to hold a slow, held pump.
+* absr carries the fvr current, the difference of sref's copy and fvd's
+xabsfv absr fvg vdd vdd sg13_lv_pmos w=4u l=0.3u
+xabssref absr sref vss vss sg13_lv_nmos w=2u l=1u
+xabsd absr absr vdd vdd sg13_lv_pmos w=4u l=1u
+xabsref absnode absr vdd vdd sg13_lv_pmos w=8.6u l=1u
+xabssense abssense vbp vdd vdd sg13_lv_pmos w=4u l=0.3u
+xabsdiode abssense abssense vss vss sg13_lv_nmos w=8u l=1u
+xabsmirror absnode abssense vss vss sg13_lv_nmos w=8u l=1u
+xabssw vbp absnode himid vss sg13_lv_nmos w=8u l=0.13u ng=2
+* held off until the floor first trips, because vbp follows vctrl down from vdd at start-up
+xabsclr absnode stb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * start-up and range floor
 * The reference runs from a poly resistor whenever pd is low. Its current is

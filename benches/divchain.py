@@ -49,9 +49,17 @@ def main():
 
     # gaps: every ring period from the first pump hold to the end, against the floor's
     # longest, which is where it trips
+    # The floor's periods run from the first time vctrl reaches the band that the floor
+    # holds it in at the end. Each trip's longest period differs from the next by a few
+    # picoseconds, so the end window alone could miss the longest trip. A ring that
+    # stalls inside the band shows as a floor below its range instead.
     periods = np.diff(ring)
     held = periods[ring[:-1] >= UP_START]
-    floor = periods[ring[:-1] >= stop - FLOOR_WINDOW]
+    band = wave["vctrl"][time >= stop - FLOOR_WINDOW].min()
+    reached = time[(time >= DN_START) & (wave["vctrl"] >= band)]
+    if reached.size == 0:
+        raise SystemExit("vctrl never reached the floor's band while DN is held")
+    floor = periods[ring[:-1] >= reached[0]]
     if held.size < 50 or floor.size < 10:
         raise SystemExit("too few ring periods in the holds or at the floor")
     print(f"ring_period_max_ns = {held.max() * 1e9:.4f}")

@@ -27,7 +27,8 @@ xpump vdd 0 pd vbn upp upn dnp dnn vctrl vbp cp
 save v(vdd) v(vbp) v(vctrl) v(xbias.xcore.en) v(xbias.xcore.low) v(xbias.xcore.ceilb) i(vmeter) i(vbiasmeter)
 + @n.xbias.xcore.xpullfasttop.nsg13_lv_nmos[ids] @n.xbias.xcore.xpullslowtop.nsg13_lv_nmos[ids]
 + @n.xbias.xcore.xceilup2.nsg13_lv_pmos[ids] @n.xbias.xcore.xlosw.nsg13_lv_pmos[ids]
-+ @n.xbias.xcore.xhisw.nsg13_lv_nmos[ids] @n.xbias.xcore.xpin.nsg13_lv_nmos[ids]
++ @n.xbias.xcore.xhisw.nsg13_lv_nmos[ids] @n.xbias.xcore.xabssw.nsg13_lv_nmos[ids]
++ @n.xbias.xcore.xpin.nsg13_lv_nmos[ids]
 op
 
 * the state must be the handed-off one: en low, the floor and ceiling idle
@@ -36,7 +37,7 @@ if handed
   let floor_leak_na = abs(i(vbiasmeter)) * 1e9
   let floor_channel_na = abs(@n.xbias.xcore.xpullfasttop.nsg13_lv_nmos[ids] + @n.xbias.xcore.xpullslowtop.nsg13_lv_nmos[ids]) * 1e9
   let ceiling_leak_na = abs(@n.xbias.xcore.xceilup2.nsg13_lv_pmos[ids]) * 1e9
-  let vbp_clamp_na = (abs(@n.xbias.xcore.xlosw.nsg13_lv_pmos[ids]) + abs(@n.xbias.xcore.xhisw.nsg13_lv_nmos[ids])) * 1e9
+  let vbp_clamp_na = (abs(@n.xbias.xcore.xlosw.nsg13_lv_pmos[ids]) + abs(@n.xbias.xcore.xhisw.nsg13_lv_nmos[ids]) + abs(@n.xbias.xcore.xabssw.nsg13_lv_nmos[ids])) * 1e9
   let vbp_replica_ua = abs(@n.xbias.xcore.xpin.nsg13_lv_nmos[ids]) * 1e6
   let vctrl_leak_na = abs(i(vmeter) + i(vbiasmeter)) * 1e9
   echo "floor_leak_na = $&floor_leak_na"

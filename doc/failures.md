@@ -435,7 +435,7 @@ Symptom: divchain at ff_hot on e8eadbc gave its smallest ring swing, 0.3175 V, a
 Cause: vbp falls at about 25 mV/ns for almost 3 ns before the lower switch conducts, because lonode idles within 0.2 V of vdd to keep the clamp's lock current down. In the trial deck, lorefp and lorefo at 8, 10, 12 and 14 um gave onset swings of 0.357, 0.347, 0.339 and 0.332 V, but 1.41, 1.04, 0.82 and 0.67 uA of lower-clamp current in lock at ff_hot (0.59 uA at 32 um). An 8 um switch gave 0.329 V and 1.01 uA, twice the comparator current 0.359 V and 1.27 uA, 8 um mirrors with a 0.2 um switch 0.336 V and 0.84 uA, and 32 um mirrors in two or four fingers 0.275 V.
 Fix: partial. lorefp and lorefo are 16 um, which keeps the lock current (0.586 uA in the trial deck, vbp_clamp_na 657 nA from the floor bench on 058dc04) and gives 0.327 V at the onset in the trial deck. Over a 13 ns UP kick at the tt lock point the integral of vbp - vctrl grows from 616 to 676 mV ns, so acquisition kicks are clipped less, not more. divchain at ff_hot on 95bd536 gives 0.3303 V, still short of 0.35 V.
 
-## ring_gap compares one floor trip with another (not fixed)
+## ring_gap compares one floor trip with another
 Symptom: divchain at ss_cold on 95bd536 gave ring_gap_ratio = 1.0004. The longest held period was 2.5092 ns at 474.2 ns, the first floor trip, which falls before the bench's floor window (the last 150 ns), and the longest in the window was 2.5081 ns at 613.6 ns. divchain at ff_cold on 058dc04 gave 1.0009 the same way (1.9391 ns at 481.9 ns against 1.9373 ns at 606.0 ns), where e8eadbc had given 1.0.
 Cause: with DN held the floor trips every 41 to 46 ns, and the longest period of each trip differs by a few picoseconds (2.5002 to 2.5092 ns at ss_cold here, 2.5183 to 2.5279 ns in the clean-clone run of 6ffb25e, where the largest happened to fall inside the window). The ring does not stall.
-Fix: none yet.
+Fix: the post takes the floor's periods from the first time vctrl reaches the band that the floor holds it in at the end of the run, so every trip counts. A ring that stalled inside that band would lower f_floor_mhz below its range instead. The same waveforms then give 1.0000 at every corner (ff_hot, ss_hot and ss_cold on 95bd536, tt and ff_cold on 058dc04), with the floors within 0.5 MHz of before.

@@ -20,13 +20,16 @@ xup1t5 u1t5 vbn u1t6 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xup1t6 u1t6 vbn u1t7 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xup1t7 u1t7 vbn u1t8 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xup1t8 u1t8 vbn vss vss sg13_lv_nmos w=14.1u l=0.5u ng=4
-* Wide switches over a 1.7 kohm poly resistor set where UP runs out of headroom at the
-* top of the range. The resistor's drop grows with pump current faster than a switch's
-* does, so the window reaches vctrl = 0.336 V at ss_hot but stops at 0.53 V at ff_hot,
-* where the bias amplifier is near the end of its output range.
-xup1 vctrl upp u1s vss sg13_lv_nmos w=4u l=0.13u ng=2
-xup1b u1dummy upn u1s vss sg13_lv_nmos w=4u l=0.13u ng=2
-xup1r u1s u1t1 vss rppd w=1e-6 l=6.5e-6 b=0
+* The switches' threshold mismatch moves the steering instant of every edge, and at
+* 4 um it was the largest part of the phase offset under mismatch, so they are 16 um.
+* The 2.1 kohm poly resistor under them takes back the headroom that the width gave,
+* so UP still runs out of headroom at the top of the range before the bias amplifier
+* runs out of output range. The resistor's drop grows with pump current faster than a
+* switch's does, so the window reaches vctrl = 0.336 V at ss_hot but stops at 0.53 V
+* at ff_hot.
+xup1 vctrl upp u1s vss sg13_lv_nmos w=16u l=0.13u ng=8
+xup1b u1dummy upn u1s vss sg13_lv_nmos w=16u l=0.13u ng=8
+xup1r u1s u1t1 vss rppd w=1e-6 l=8.2e-6 b=0
 
 xdn1t1 d1t1 vbn d1t2 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xdn1t2 d1t2 vbn d1t3 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
@@ -41,9 +44,9 @@ xdn1t8 d1t8 vbn vss vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 * At 8 um the cascode's source sat low enough that DN ran out of headroom before UP
 * and ended the window at vctrl = 0.359 V at ss_hot, so it is twice as wide.
 xdn1c mir1 d1cas d1x vss sg13_lv_nmos w=16u l=0.13u ng=8
-xdn1 d1x dnp d1s vss sg13_lv_nmos w=4u l=0.13u ng=2
-xdn1b d1dummy dnn d1s vss sg13_lv_nmos w=4u l=0.13u ng=2
-xdn1r d1s d1t1 vss rppd w=1e-6 l=6.5e-6 b=0
+xdn1 d1x dnp d1s vss sg13_lv_nmos w=16u l=0.13u ng=8
+xdn1b d1dummy dnn d1s vss sg13_lv_nmos w=16u l=0.13u ng=8
+xdn1r d1s d1t1 vss rppd w=1e-6 l=8.2e-6 b=0
 
 * mirror of symmetric-load elements, 100 um2 a side for matching; L = 2 um keeps
 * the mirror node near 2 pF, so that DN settles within about 25 ns

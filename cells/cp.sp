@@ -20,13 +20,12 @@ xup1t5 u1t5 vbn u1t6 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xup1t6 u1t6 vbn u1t7 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xup1t7 u1t7 vbn u1t8 vss sg13_lv_nmos w=14.1u l=0.5u ng=4
 xup1t8 u1t8 vbn vss vss sg13_lv_nmos w=14.1u l=0.5u ng=4
-* The switches' threshold mismatch moves the steering instant of every edge, and at
-* 4 um it was the largest part of the phase offset under mismatch, so they are 16 um.
-* The 2.1 kohm poly resistor under them takes back the headroom that the width gave,
-* so UP still runs out of headroom at the top of the range before the bias amplifier
-* runs out of output range. The resistor's drop grows with pump current faster than a
-* switch's does, so the window reaches vctrl = 0.336 V at ss_hot but stops at 0.53 V
-* at ff_hot.
+* The switches are 16 um because their threshold mismatch moves the steering instant
+* of every edge, which at 4 um was most of the phase offset under mismatch. The 2.2 kohm
+* poly resistor under them takes back the headroom that the width gave, so UP still
+* leaves the window at the top of the range before the bias amplifier runs out of
+* output range. Its drop grows with pump current faster than a switch's does, so the
+* window reaches vctrl = 0.336 V at ss_hot but stops at 0.54 V at ff_hot.
 xup1 vctrl upp u1s vss sg13_lv_nmos w=16u l=0.13u ng=8
 xup1b u1dummy upn u1s vss sg13_lv_nmos w=16u l=0.13u ng=8
 xup1r u1s u1t1 vss rppd w=1e-6 l=8.2e-6 b=0

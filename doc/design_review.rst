@@ -78,25 +78,25 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - minor
      - Corrected to 1/7.6 at zeta = 1.
      - ``runs/r3_operating_point.txt`` prints the limit at the measured zeta; the model will print it at every corner.
-     - Closed for the R3 run, which prints Gardner's limit at each corner's zeta (29df447): 1/7.36 to 1/7.75, against omega_n / omega_ref of 1/10.73 to 1/13.48, so every corner has a margin of at least 1.4. The model will print it too.
+     - Closed for the R3 run, which prints Gardner's limit at each corner's zeta (f24b56d): 1/7.05 to 1/7.51, against omega_n / omega_ref of 1/10.71 to 1/13.51, so every corner has a margin of at least 1.4. The model will print it too.
    * - C1
      - At wake a long UP pulse lifts the ring towards its ceiling; if the prescaler, converter or divider miss counts there, fb comes late, UP stays on and the loop never locks, while every other row passes.
      - major
      - A bench from power-down release with UP held from hand-off to the vctrl floor, requiring the exact count of M in every fb period; a flow slack of at least 1.9 ns at 275 MHz; a transistor wake at typical.
      - Row divider_chain (divchain bench, every corner); ``make wake``; the flow's slack rule waits for the flow.
-     - Closed on the schematic at tt. divchain counts exactly from release to the ceiling and back to the floor at every corner (cells of 002456e, post of 1934e98), and ``make wake`` at tt locks 1.985 us after release (``runs/wake_tt.txt``, the netlists of 6ffb25e), though it still rings near omega_n while the vbp clamps bound pump 2's kicks. The flow's slack rule waits for the flow.
+     - Closed on the schematic at tt. divchain counts exactly from release to the ceiling and back to the floor at every corner, and ``make wake`` at tt locks 1.505 us after release (``runs/wake_tt.txt``, f24b56d, the netlists of 48f1f53), with its swings about 1.0 GHz falling from +248 to +48 MHz over three cycles. The flow's slack rule waits for the flow.
    * - R12
      - divchain at every corner on the first landing, UP held from hand-off: the ring went from 0.86 to 3 GHz at tt while the prescaler sat on the hand-off vbn and vbl, so 3 of 14 fb periods held fewer than M ring cycles (4 of 5 at ss_hot).
      - blocker
      - The prescaler is a scaled copy of the ring's stage on vbn and vbp, at least 1.3 times faster than the ring at the same biases.
      - Row divider_chain (divchain, UP held to the ceiling, every corner); row prescaler_speed (prescaler bench).
-     - Partly closed. divider_chain is met at every corner with zero miscounts (divchain on the cells of 002456e, counted by the post of 1934e98). prescaler_speed misses: the free-running prescaler reaches only 0.83 times the ring's frequency at the low point at tt (f7e0179). A faster cell reached 1.25 at tt but lost 2 of 11 counts at ss_cold in divchain (0a9f135), so it was not kept.
+     - Partly closed. divider_chain is met at every corner with zero miscounts (clean-clone run of 48f1f53). prescaler_speed misses: the free-running prescaler reaches only 0.80 to 0.89 times the ring's frequency (same run). A faster cell reached 1.25 at tt but lost 2 of 11 counts at ss_cold in divchain (0a9f135), so it was not kept.
    * - R13
      - make wake at tt on the first landing: DN pulses took vctrl to 0.83 V, where the ring crawled near 3 MHz with too little swing for the converters, so fb kept coming early and DN stayed on.
      - blocker
      - The start-up detector stays armed after hand-off as a range floor, off above it.
      - divchain's DN half (floor frequency, zero miscounts, every corner); ``make wake`` at tt; the floor deck's leakage.
-     - Closed on the schematic: range_floor is 395.4 MHz (ss_cold) to 620.4 MHz (ff_cold) with zero miscounts at every corner (divchain on the cells of 002456e, post of 1934e98), and the wake at tt no longer stalls at the bottom of the range and locks (see C1).
+     - Closed on the schematic: range_floor is 398.3 MHz (ss_cold) to 515.1 MHz (ff_cold) with zero miscounts at every corner (clean-clone run of 48f1f53), and the wake at tt no longer stalls at the bottom of the range and locks (see C1).
    * - R14
      - Pump-kick run at ss_hot: below about 0.55 V of input swing the converter stopped toggling.
      - major
@@ -108,25 +108,25 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - C1 held at its area budget, x = 0.22 and y = 3.2.
      - ``runs/r3_operating_point.txt`` at all five corners, both ratios within 10% of target.
-     - Partly closed. Pump 2's tails now follow the ring's gain from vbp over the corners (a 2 um tail beside one gated by vctrl), so zeta is within 5% of 1.0 at every corner: 0.996 at tt, 0.958 at ss_hot, 0.977 at ss_cold, 1.031 at ff_hot and 0.999 at ff_cold (``runs/r3_operating_point.txt``, 29df447). omega_n / omega_ref is within 10% at tt, ss_cold and ff_hot, but 1/13.48 at ss_hot and 1/10.73 at ff_cold (pending row r3_ratios). y is 4.0 at tt rather than 3.2 because pump 2 acts through vbp alone.
+     - Partly closed. On f24b56d (``runs/r3_operating_point.txt``) zeta is 0.986 at tt and 0.899 to 0.993 over the corners, so ff_hot sits just outside 10% of 1.0 (1.031 on 29df447, before the latest clamps), and omega_n / omega_ref is within 10% at tt (1/11.72), ss_cold and ff_hot, but 1/13.51 at ss_hot and 1/10.71 at ff_cold. The omega_n spread comes from temperature (K_vco I_CP / C1 falls by about a third from cold to hot), and no pump-1 trim for it has been tried (pending row r3_ratios). y is 4.0 at tt rather than 3.2 because pump 2 acts through vbp alone.
    * - R16
      - The hold search was fixed at vctrl 0.42 to 0.70 V, so four corners printed nothing; vco_high was 1033 MHz at ss_hot, and at ss_cold the ring did not oscillate at the window's low end.
      - major
      - The search spans the window measured at the same corner; more UP headroom at ss_hot until the schematic reaches 1.2 GHz; the ss_cold low end oscillates.
      - Rows settling, phase_error, hold_frequency, vco_low, vco_high and bias_phase_margin at all five corners.
-     - Partly closed. The search spans each corner's window, and hold settles at every corner (0.36 to 0.52 us) and ends within 122 ppm of 1.0 GHz (clean-clone run of 6ffb25e). phase_error misses at ss_cold (-61.6 ps) and ss_hot (-49.4 ps) against 30 (pending row phase_error). vco_low and vco_high are met on the extracted core at every corner (1156.6 MHz at ss_hot). The schematic's 1.2 GHz margin at ss_hot has not been rerun since the window rework (pending row vco_high_margin).
+     - Closed on the extracted core. The search spans each corner's window, and hold settles in 0.20 to 0.44 us, ends within 116 ppm of 1.0 GHz and holds its static phase error between -7.0 ps (ss_cold) and 14.8 ps (ff_hot) at every corner (clean-clone run of 48f1f53). The slow-corner phase error came from fb's edge through a buf_1 (failure log). vco_low and vco_high are met on the extracted core at every corner (1162.2 MHz at ss_hot), and the schematic core reaches 1356.6 MHz at ss_hot (vco --schematic, ca9fe39).
    * - R17
      - At the 0.71 ns reset overlap, 3% pump mismatch gives 21 ps, and the PFD's input offset under mismatch adds a skew no bench measured.
      - major
      - A static phase error budget of 21 ps (pump), 5 ps (PFD skew) and 2 ps (floor leakage), and an offset bench.
      - Project row pfd_cp_offset (offset bench, pfd and cp with real edges, 50 samples at tt, mean plus and minus 3 sigma within 30 ps).
-     - Open. Mean plus and minus 3 sigma is -26.0 to 36.8 ps (clean-clone run of 6ffb25e), from -20.0 to 72.5 ps on c3d3615. Pump 1's DN switch under a cascode brought the pumps' mean from 27.4 to about 8 ps, and the detector's shared clear shifter and direct slave clear brought its sigma from 12.8 to 4.2 ps. The pumps' sigma of about 10 ps is what is left.
+     - Closed at tt. Mean plus and minus 3 sigma is -16.5 to 25.3 ps (clean-clone run of 48f1f53), from -26.0 to 36.8 ps on 6ffb25e. A split of the mismatch by device group put most of the pumps' sigma in the pump-1 switches' thresholds, so they are 16 um wide now, and the offset deck holds vctrl at the 1.0 GHz point of the current cells. The detector's reset overlap is 0.65 ns at tt.
    * - R18
      - divchain at tt, UP held: the ring's differential output fell below 20 mV from 210 to 330 ns and restarted near 4 GHz, and the zero-crossing count read numerical noise as edges.
      - blocker
      - vbp clamped to vctrl within a fixed margin in both directions, so the ring and the prescaler keep 0.35 V of swing with either pump held on; edges counted with hysteresis.
      - divchain's longest ring period (project row ring_gap) and smallest swings; the kick run; a test of the edge counter on a flat signal with sub-millivolt noise.
-     - Partly closed. The clamps are linear now, with short sensing paths, so they no longer cut pump 2's kicks to a few tenths or kick back after them (failure log), and the wake at tt locks (C1). The ring never stops (ring_gap 1.0 at every corner) and the edge counter's test on a flat noisy signal gives no edge. ring_swing is 0.487 V at ss_cold, where it was 0.2654 V, and 0.391 V at ss_hot, but 0.3049 V at ff_hot, 0.3277 V at ff_cold and 0.3499 V at tt (clean-clone run of 6ffb25e), where pump 2 now carries more current (pending row ring_swing). vbp_clamp_lock is 649 nA at ff_hot against 1000.
+     - Partly closed. The clamps are linear, with short sensing paths, and a third upper clamp on the floor's own reference holds vbp near vctrl at the floor without clipping acquisition kicks. The ring never stops (ring_gap 1.0 at every corner, the floor's periods counted from its first trip) and the edge counter's test on a flat noisy signal gives no edge. ring_swing is 0.3822 V or more at four corners but 0.3305 V at ff_hot (clean-clone run of 48f1f53), at the onset of a held UP, where the lower clamp's lag trades against its lock current (pending row ring_swing). vbp_clamp_lock is 720 nA at ff_hot against 1000, all three clamps counted.
    * - R19
      - ss_hot: the hand-off level that the floor keeps gives 0.48 V of swing, where the converter already sticks, so div_clk never toggles and run never rises.
      - blocker
@@ -138,10 +138,10 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - major
      - The detector's output devices are switched fully off above the floor, two stacked, with hysteresis.
      - Project row floor_leakage (floor deck at ff_hot, at most 2 nA); hold at ff_hot.
-     - Closed: floor_leakage is 0.43 nA at ff_hot (floor on the cells of b6903da), and hold at ff_hot settles in 0.44 us with 14.9 ps of phase error.
+     - Closed: floor_leakage is 0.28 nA at ff_hot (clean-clone run of 48f1f53). vctrl's power-down clamp in the pumps also leaked at ff_hot, about 16 ps of static phase error, and is now two stacked devices with the node between them pulled down; hold at ff_hot holds 14.8 ps.
    * - R21
      - Slow Liberty: a 3 GHz ceiling gives a 1.33 ns div_clk period, in which a flop and the compare logic cannot fit, and a vctrl clamp alone does not bound the ceiling because the kick acts through vbp.
      - major
      - The vbp clamp and a lower vctrl clamp bound the ceiling: at least 1.2 GHz at ss_hot, at most four times the counters' shortest period.
      - divchain prints the ceiling and the shortest div_clk period at every corner; the flow's slack rule follows from it.
-     - Partly closed. The ceiling is 1492.5 MHz at ss_hot and 2725.6 MHz at ff_cold, and the shortest div_clk periods are 2.68 ns at ss_hot, 2.44 ns at ss_cold, 1.88 ns at tt, 1.49 ns at ff_hot and 1.47 ns at ff_cold (clean-clone run of 6ffb25e). Against the estimates of the counters' path from the Liberty views (2.05 ns slow, 1.38 ns typical, 0.94 ns fast) every corner fits its view. The flow does not exist yet (pending row flow_setup_margin).
+     - Partly closed. The ceiling is 1558.0 MHz at ss_hot and 2727.7 MHz at ff_hot, and the shortest div_clk periods are 2.57 ns at ss_hot, 2.35 ns at ss_cold, 1.85 ns at tt, 1.47 ns at ff_hot and 1.48 ns at ff_cold (clean-clone run of 48f1f53). Against the estimates of the counters' path from the Liberty views (2.05 ns slow, 1.38 ns typical, 0.94 ns fast) every corner fits its view. The flow does not exist yet (pending row flow_setup_margin).

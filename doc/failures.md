@@ -445,3 +445,8 @@ Symptom: the offset bench at tt on fa30830 and again on ca9fe39 gave offset_ps o
 Cause: we split the pumps' share by device group. Copies of the offset deck of ca9fe39 under /tmp ran the row's 50 seeds on a copy of the kit's mismatch models in which each device's variation is scaled by an instance factor, 1 for the group under test and 1e-6 for every other device. A factor of exactly zero makes ngspice skip the draw and shifts every later device's numbers, which the small factor avoids. The pump-1 switches alone gave the pumps' share a sigma of 6.88 ps, the DN mirror 4.37 ps, and the tails with their resistors 2.71 ps, which add in squares to the 8.61 ps of the whole run. With 120 fF more on clrp and clrn the overlap went from 579 to 934 ps (nominal), and over seeds 1 to 20 the mirror's sigma grew from 4.13 to 6.78 ps, in proportion, while the switches' went only from 6.23 to 6.81 ps. So the mirror's part is a current error over the overlap, as expected from a mirror at about 0.55 uA in weak inversion. The switches' part is the steering instant of each edge moving with the switch threshold (5.4 mV of sigma at 4/0.13 um), because UP and DN rise at only about 2 mV/ps of differential.
 Fix: the four pump-1 switches are 16/0.13 um (987862d). Over seeds 1 to 20 the switches' sigma fell from 6.23 ps to 4.68 ps at 8 um and 3.74 ps at 16 um, while the nominal overlap grew to 595 and 624 ps. Beyond 16 um the longer overlap gives the mirror back about what the switches gain. The wider switches alone moved the window's top at ss_hot from vctrl = 0.336 to 0.314 V, where vbp sat 10.7 mV above vctrl against 3.5 mV before, so the amplifier and not the pumps would have ended the window. The resistors under the switches are therefore 8.2 um long (2.18 kohm at tt, against 1.74 kohm at 6.5 um), which puts the top back at 0.336 V (vco bench, ss_hot, 987862d, vco_high 1158.7 MHz). On 987862d the offset bench at tt gives offset_ps of -19.8 to 27.0 ps at 3 sigma (mean 3.6 ps, sigma 7.8 ps), with the detector's share at 4.06 ps sigma, the pumps' at 6.83 ps and the overlap at 625 ps.
 What remains open: the row is met by 3 ps. The mirror's and the tails' shares follow the overlap, so a reset overlap of 0.2 to 0.3 ns would take about half of them off, and the detector's own share grew from 3.46 to 4.06 ps with the larger switch load.
+
+## run's rise went unmeasured once it had a deck of its own
+Symptom: after run's rise moved from startup into the release deck (168e319), the clean-clone run of 48f1f53 printed "not run, as no row uses them: release", so no corner printed run_ns.
+Cause: signoff runs only the benches that a row reads, and run_ns had been printed beside startup's rows without a row of its own.
+Fix: project row run_start holds release.run_ns to at most 200 ns, the bias start-up row's limit. The release deck alone gave 40.1 to 91.7 ns over the five corners on a4417d0.

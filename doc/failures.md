@@ -449,4 +449,4 @@ What remains open: the row is met by 3 ps. The mirror's and the tails' shares fo
 ## run's rise went unmeasured once it had a deck of its own
 Symptom: after run's rise moved from startup into the release deck (168e319), the clean-clone run of 48f1f53 printed "not run, as no row uses them: release", so no corner printed run_ns.
 Cause: signoff runs only the benches that a row reads, and run_ns had been printed beside startup's rows without a row of its own.
-Fix: project row run_start holds release.run_ns to at most 200 ns, the bias start-up row's limit. The release deck alone gave 40.1 to 91.7 ns over the five corners on a4417d0.
+Fix: project row run_start holds release.run_ns to at most 200 ns, the bias start-up row's limit. The release deck alone gave 40.1 ns (ff_hot) to 91.7 ns (ss_hot) at the four outer corners on the cells of a4417d0.

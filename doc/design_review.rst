@@ -132,7 +132,7 @@ The plan was reviewed before design by three reviewers who worked failing cases 
      - blocker
      - Both converters toggle from 0.35 V of swing, with a restoring CML stage on vbl where needed; the floor lies between 300 and 700 MHz.
      - startup with the prescaler, converters and divider attached, and release, the same top with the divider released at power-down release (run rises at all five corners); divchain's DN half.
-     - Closed on the schematic: run rises 37 to 92 ns after release at every corner (startup, 4c0860a), and the floor lies within 300 to 700 MHz (R13).
+     - Closed on the schematic: run rises 40.1 ns (ff_hot) to 91.7 ns (ss_hot) after release at every corner, against 200 ns in project row run_start (release, clean-clone run of ab37d61), and the floor lies within 300 to 700 MHz (R13).
    * - R20
      - ff_hot in lock: one off NMOS of 12/0.13 um between vctrl and vss leaks about 25 nA, 29 ps of static phase error on its own.
      - major

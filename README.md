@@ -19,7 +19,7 @@ Every analog block is a schematic on sg13_lv devices, and the VCO core is drawn 
 
 ## Results
 
-The table gives each row at its worst corner, from the whole `.ci/run` of 48f1f53 on a clean clone (all five corners; cp_mismatch and pfd_cp_offset from 50 mismatch samples at tt), except run_start, which comes from the release bench at each corner on a4417d0. "Extracted" means that the VCO core came from the extracted layout and the other blocks from their schematics.
+The table gives each row at its worst corner, from the whole `.ci/run` of 48f1f53 on a clean clone (all five corners; cp_mismatch and pfd_cp_offset from 50 mismatch samples at tt), except run_start, which comes from the clean-clone run of ab37d61 (the same netlists, with the release deck that a4417d0 gave a row). "Extracted" means that the VCO core came from the extracted layout and the other blocks from their schematics.
 
 | Row | Limit | Worst figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The design review's findings and their status are in `doc/design_review.rst`, an
 
 `signoff` is a tool the project needs; it is installed on the machine and is not part of this repository. Its last line gives the verdict, and only SIGNOFF PASS is signed off. The verdict is meant to be SIGNOFF OPEN, which means that every failing item is on the pending list.
 
-`.ci/run` installs what the checks use (Debian packages and the Python packages of `requirements.txt`, in a venv under `build/`) and runs `make test`. A whole `.ci/run` of 48f1f53 on a clean clone with an empty HOME took 2917 s (49 minutes) on 8 cores and ended SIGNOFF OPEN on both configurations. Its spec stage took 2184 s, the planted faults 444 s and the vco_core configuration about 4 minutes. A whole run of 7e61987 under `taskset -c 0-1`, with the other six cores busy with simulations the whole time, did not finish within 120 minutes: its spec stage alone took 133 minutes, and it was stopped at 142 minutes in the planted faults (pending row ci_two_cores).
+`.ci/run` installs what the checks use (Debian packages and the Python packages of `requirements.txt`, in a venv under `build/`) and runs `make test`. A whole `.ci/run` of 48f1f53 on a clean clone with an empty HOME took 2917 s (49 minutes) on 8 cores and ended SIGNOFF OPEN on both configurations. Its spec stage took 2184 s, the planted faults 444 s and the vco_core configuration about 4 minutes. The run of ab37d61, which adds the run_start row and so the release deck, took 3124 s (52 minutes) on 8 cores and ended SIGNOFF OPEN on both configurations too. A whole run of 7e61987 under `taskset -c 0-1`, with the other six cores busy with simulations the whole time, did not finish within 120 minutes: its spec stage alone took 133 minutes, and it was stopped at 142 minutes in the planted faults (pending row ci_two_cores).
 
 ## Layout of the repository
 

@@ -52,7 +52,7 @@ The model's rows (lock_time, model_agreement, the stretch rows), the counters' l
 
 The transistor wake (`make wake`, tt, M = 40) locks 1.505 us after power-down release, to within 0.1% of 1.0 GHz over a reference period (`runs/wake_tt.txt`, f24b56d, the netlists of 48f1f53). Its first overshoot reaches 1.25 GHz, and the swings about 1.0 GHz then fall from +248 to -178, +127, -94 and +48 MHz. The earlier cells of d71cc4c locked in 1.985 us, with overshoots that decayed more slowly. The failure log gives each earlier attempt and its cause.
 
-The divider's fb output reaches the detector through a kit sg13g2_buf_4. The detector's input gates delay a slow edge more than the reference's 50 ps edge, and through a buf_1 the loop held fb 49 to 62 ps early at the slow corners. The flow must keep that cell (or a stronger one) on fb.
+The divider's fb output reaches the detector through a kit sg13g2_buf_4. The detector's input gates delay a slow edge more than the reference's 50 ps edge, and through a buf_1 the loop held fb 49 to 62 ps early at the slow corners (hold at ss_hot and ss_cold, clean-clone run of 6ffb25e). The flow must keep that cell (or a stronger one) on fb.
 
 The ring's ceiling bounds the counters' clock. divchain's shortest div_clk period is 1.47 ns at ff_hot, 1.48 ns at ff_cold, 1.85 ns at tt, 2.35 ns at ss_cold and 2.57 ns at ss_hot (clean-clone run of 48f1f53). The counters' register-to-register path estimated from the Liberty views is 2.05 ns slow, 1.38 ns typical and 0.94 ns fast, so each view fits the periods of its own corners. The flow's slack rule will hold the routed counters to these periods.
 

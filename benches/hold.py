@@ -22,7 +22,8 @@ PUMP_RATIO = 0.22
 
 
 def window(header, netlist, folder, vdd):
-    """Tuning window from bias_gen and the pumps alone, as the vco bench measures it."""
+    """Tuning window from bias_gen and the pumps alone, as the vco bench measures it, and the
+    bias nets across it as rows of vctrl, vbn, vbp and vbl."""
     vmid = 0.45 * vdd
     # Same sweep ends as the vco bench. Past them the vbp clamps switch, and at ss_cold
     # the DC sweep failed there at vctrl 0.70 V.
@@ -57,7 +58,7 @@ rdone xbias.xcore.det vdd 100k
 bholdn 0 vbn i = 10m * (0.6 - v(vbn)) * (max(-v(down), 0) + max(-v(up), 0)) / 0.05
 bholdp 0 vbp i = 10m * ({vmid:.4f} - v(vbp)) * (max(-v(down), 0) + max(-v(up), 0)) / 0.05
 .control
-save v(vbn) i(vupmeter) i(vdnmeter) i(vtailmeter)
+save v(vctrl) v(vbn) v(vbp) v(vbl) i(vupmeter) i(vdnmeter) i(vtailmeter)
 foreach half 0 1
   if $half = 0
     dc vdown -0.05 {vmid - sweep_low:.4f} 0.0025
@@ -78,78 +79,124 @@ foreach half 0 1
     echo "edge$half = $&edge"
     echo "vbn$half = $&bias_n"
   end
+  wrdata bias{{$half}}.txt v(vctrl) v(vbn) v(vbp) v(vbl)
 end
 .endc
 .end
 """
     fig = spice.figures(spice.run(deck, folder / "window", "window"))
-    if not all(name in fig for name in ("edge0", "edge1", "vbn0")):
+    if not all(name in fig for name in ("edge0", "edge1")):
         raise SystemExit("the window sweep found no end")
-    return vmid - fig["edge0"], vmid + fig["edge1"], fig["vbn0"]
+
+    # bias nets along both half-sweeps, past the -50 mV start where the holds act
+    rows = []
+    for half in (0, 1):
+        data = spice.read_table(folder / "window" / f"bias{half}.txt")
+        if data.shape[1] != 8:
+            raise SystemExit(f"bias{half}.txt has {data.shape[1]} columns, expected 8")
+        rows.append(data[data[:, 0] >= 0][:, [1, 3, 5, 7]])
+    table = np.vstack(rows)
+    table = table[np.argsort(table[:, 0])]
+    return vmid - fig["edge0"], vmid + fig["edge1"], table
 
 
-def tuning_points(header, netlist, folder, vdd, points, vbn_first):
-    """Rows of vctrl, frequency, vbn, vbp and vbl from the top with its detector idle and
-    vctrl stepped through 1 ohm, in the order given (high-frequency end first)."""
-    step = 60e-9
-    pwl = " ".join(f"{k * step + 0.1e-9:.4e} {v:.4f} {(k + 1) * step:.4e} {v:.4f}" for k, v in enumerate(points))
-    rst = "vrst rst_src 0 0"
-    deck = wholeloop.preamble("open-loop tuning points", header, netlist)
-    deck += wholeloop.top(40, rst, "vref ref_src 0 0")
-    deck += f"""vset vset 0 pwl(0 {points[0]:.4f} {pwl})
+SETTLE = 3e-9
+PERIODS = 8
+
+
+def tuning_points(header, netlist, folder, vdd, points, table, lengths):
+    """Rows of vctrl, frequency, vbn, vbp and vbl, one short transient a point, from the top
+    without its detector, vctrl held through 1 ohm.
+
+    Each run starts from the bias nets of the DC sweep at its vctrl, so only the ring has to
+    start: the frequency is within 0.02% of its settled value after 3 ns. It is averaged
+    over whole prescaler cycles (four ring periods), which cancels the ripple that the
+    prescaler puts on the ring, over up to eight periods, or over what there is at the
+    slow end of the window."""
+    bias = [[float(np.interp(v, table[:, 0], table[:, j])) for j in (1, 2, 3)] for v in points]
+    deck = f"""* open-loop tuning points
+.include {header}
+.include {netlist}
+.include {wholeloop.STDCELLS}
+{wholeloop.open_top()}
+.option method=gear reltol=1e-3
+.param vc={points[0]:.5f} vbn0={bias[0][0]:.5f} vbp0={bias[0][1]:.5f} vbl0={bias[0][2]:.5f}
+vsupply vdd 0 {{vdd}}
+vpd pd_src 0 0
+rpd pd_src pd 1k
+rref ref 0 1k
+rfb fb 0 1k
+rrun run 0 1k
+vmc mc_src 0 0
+rmc mc_src mc 1k
+xtop vdd 0 pd ref clk_out div_clk mc fb run ragpll_open
+xload loadq loadqn div_clk 0 vdd vdd 0 sg13g2_dfrbp_1
+cload clk_out 0 50f
+vset vset 0 {{vc}}
 rset vset xtop.vctrl 1
-{bias_start(vbn_first, points[0], points[0])}
-.ic v(xtop.p0)={vdd} v(xtop.n0)=0.5
+.ic v(xtop.vbn)={{vbn0}} v(xtop.vbp)={{vbp0}} v(xtop.vbl)={{vbl0}} v(xtop.p0)={{vdd}} v(xtop.n0)={{vc}}
 .control
 save v(xtop.p0) v(xtop.n0) v(xtop.vbn) v(xtop.vbp) v(xtop.vbl)
-tran 5p {len(points) * step:.4e} 0 10p
-let diff = v(xtop.p0) - v(xtop.n0)
 """
-    # Each step waits out four time constants of the vbp replica against C2, then times
-    # one period, which fits the 25 ns left even at the window's low end at ss_cold.
-    for k in range(len(points)):
-        begin, end = k * step + 35e-9, (k + 1) * step
-        deck += f"""let ta{k} = -1
-let tb{k} = -1
-meas tran ta{k} when diff=0.1 rise=1 from={begin:.4e} to={end:.4e}
-meas tran tb{k} when diff=0.1 rise=2 from={begin:.4e} to={end:.4e}
-meas tran n{k} avg v(xtop.vbn) from={begin:.4e} to={end:.4e}
-meas tran p{k} avg v(xtop.vbp) from={begin:.4e} to={end:.4e}
-meas tran l{k} avg v(xtop.vbl) from={begin:.4e} to={end:.4e}
-if ta{k} > 0 & tb{k} > ta{k}
-  let f{k} = 1 / (tb{k} - ta{k})
-  echo "point{k} = {points[k]:.4f} $&f{k} $&n{k} $&p{k} $&l{k}"
-end
+    for k, (v, (n, b, l), length) in enumerate(zip(points, bias, lengths)):
+        deck += f"""alterparam vc={v:.5f}
+alterparam vbn0={n:.5f}
+alterparam vbp0={b:.5f}
+alterparam vbl0={l:.5f}
+reset
+tran 5p {length:.4e} 0 10p
+let diff = v(xtop.p0) - v(xtop.n0)
+wrdata point{k}.txt diff v(xtop.vbn) v(xtop.vbp) v(xtop.vbl)
+destroy all
 """
     deck += ".endc\n.end\n"
-    out = spice.run(deck, folder, "tuning")
+    spice.run(deck, folder, "tuning")
     rows = []
-    for k in range(len(points)):
-        line = [l for l in out.splitlines() if l.startswith(f"point{k} = ")]
-        if len(line) != 1 or len(line[0].split()) != 7:
-            raise SystemExit(f"tuning point {k} gave no frequency")
-        rows.append([float(x) for x in line[0].split()[2:]])
-    rows = np.array(rows)
-    if not np.all(np.diff(rows[:, 1]) * np.sign(points[-1] - points[0]) < 0):
-        raise SystemExit(f"tuning curve is not monotonic: {rows[:, 1]}")
-    return rows
+    for k, v in enumerate(points):
+        time, wave = measure.read_wrdata(folder / f"point{k}.txt", ["diff", "vbn", "vbp", "vbl"])
+        edges = measure.hysteresis_edges(time, wave["diff"], -0.1, 0.1)
+        edges = edges[edges >= SETTLE]
+        count = min(PERIODS, (edges.size - 1) // 4 * 4) or edges.size - 1
+        if count < 1:
+            raise SystemExit(f"tuning point {k} at vctrl {v:.4f} gave {edges.size} edges, too few for a frequency")
+        start, stop = edges[0], edges[count]
+        inside = (time >= start) & (time <= stop)
+        means = [float(np.trapezoid(wave[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+                 for name in ("vbn", "vbp", "vbl")]
+        rows.append([v, count / (stop - start)] + means)
+    return np.array(rows)
 
 
-def start_point(header, netlist, folder, vdd, f_start, low, high, vbn_low):
-    """vctrl, vbn, vbp and vbl for f_start: four points across the window, then one more
-    at the cubic estimate, interpolated with its neighbours."""
-    coarse = tuning_points(header, netlist, folder / "start", vdd, np.linspace(low, high, 4), vbn_low)
+def start_point(header, netlist, folder, vdd, f_start, low, high, table):
+    """vctrl, vbn, vbp and vbl for f_start: four points across the window, a cubic fit for the
+    first estimate, then secant steps until a point lies within 0.02% of f_start, and the
+    last two points interpolated."""
+    # the window's top runs near 100 MHz at ss_cold, so its point runs longest
+    coarse = tuning_points(header, netlist, folder / "start", vdd, np.linspace(low, high, 4), table,
+                           [10e-9, 10e-9, 12e-9, 30e-9])
     freqs = coarse[:, 1]
+    if not np.all(np.diff(freqs) < 0):
+        raise SystemExit(f"tuning curve is not monotonic: {freqs / 1e6} MHz")
     if not freqs.min() < f_start < freqs.max():
         raise SystemExit(f"{f_start / 1e6:.1f} MHz lies outside the window's points {freqs / 1e6}")
-    estimate = float(np.polyval(np.polyfit(freqs, coarse[:, 0], 3), f_start))
-    estimate = min(max(estimate, low), high)
-    order = np.argsort(freqs)
-    vbn_estimate = float(np.interp(f_start, freqs[order], coarse[order, 2]))
-    fine = tuning_points(header, netlist, folder / "refine", vdd, [estimate], vbn_estimate)
-    rows = np.vstack([coarse, fine])
-    order = np.argsort(rows[:, 1])
-    return [float(np.interp(f_start, rows[order, 1], rows[order, j])) for j in (0, 2, 3, 4)]
+    fit = np.polyfit(freqs, coarse[:, 0], 3)
+    estimate = min(max(float(np.polyval(fit, f_start)), low), high)
+    length = SETTLE + (PERIODS + 1.5) / f_start
+    previous = None
+    for step in range(4):
+        last = tuning_points(header, netlist, folder / f"refine{step}", vdd, [estimate], table, [length])[0]
+        if previous is not None and abs(last[1] / f_start - 1) < 2e-4:
+            break
+        if step == 3:
+            raise SystemExit(f"the start search ended {last[1] / f_start - 1:+.2e} from {f_start / 1e6:.1f} MHz")
+        if previous is None:
+            slope = 1 / float(np.polyval(np.polyder(fit), last[1]))
+        else:
+            slope = (last[1] - previous[1]) / (last[0] - previous[0])
+        previous = last
+        estimate = min(max(last[0] + (f_start - last[1]) / slope, low), high)
+    weight = (f_start - previous[1]) / (last[1] - previous[1])
+    return [float(previous[j] + weight * (last[j] - previous[j])) for j in (0, 2, 3, 4)]
 
 
 def bias_start(vbn, vbp, vbl):
@@ -159,6 +206,8 @@ def bias_start(vbn, vbp, vbl):
 
 
 def loop_deck(header, netlist, vdd, m, bias, ref_delay, stop, save):
+    """The whole loop from the start bias; with ref_delay None, ref stays low and the run
+    stops at the first fb edge."""
     vctrl, vbn, vbp, vbl = bias
     rst = f"vrst rst_src 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} {{vdd}})"
     if ref_delay is None:
@@ -172,40 +221,46 @@ def loop_deck(header, netlist, vdd, m, bias, ref_delay, stop, save):
 {bias_start(vbn, vbp, vbl)}
 .control
 save {save} i(vmeter)
+"""
+    if ref_delay is None:
+        deck += f"""stop when v(fb) > {0.9 * vdd:.4f}
 tran 5p {stop:.4e} 0 10p
 meas tran tfb when v(fb)={vdd / 2} rise=1
 echo "first_fb = $&tfb"
+"""
+    else:
+        deck += f"""tran 5p {stop:.4e} 0 10p
 meas tran idd avg i(vmeter) from={max(stop - 0.2e-6, 0):.4e} to={stop:.4e}
 echo "idd = $&idd"
 wrdata loop.txt {save}
-.endc
-.end
 """
-    return deck
+    return deck + ".endc\n.end\n"
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--m", type=int, required=True)
+    parser.add_argument("--run-us", type=float, default=RUN_TIME * 1e6,
+                        help="length of the settling run from the first fb edge")
     args = parser.parse_args()
     header, netlist, folder, vdd = wholeloop.signoff_inputs()
     f_target = args.m * F_REF
     f_start = 0.975 * f_target
 
-    low, high, vbn_low = window(header, netlist, folder, vdd)
+    low, high, table = window(header, netlist, folder, vdd)
     print(f"window_low_v = {low:.4f}")
     print(f"window_high_v = {high:.4f}")
-    bias = start_point(header, netlist, folder, vdd, f_start, low, high, vbn_low)
+    bias = start_point(header, netlist, folder, vdd, f_start, low, high, table)
     print(f"vctrl_start = {bias[0]:.4f}")
 
-    # first pass: ref held low, find the first fb edge
+    # first pass: ref held low until the first fb edge
     out = spice.run(loop_deck(header, netlist, vdd, args.m, bias, None, RELEASE + 60e-9, "v(fb)"), folder / "pass1", "pass1")
     first = spice.figures(out).get("first_fb")
     if first is None:
         raise SystemExit("pass 1 gave no fb edge")
 
     # second pass: a reference edge on that fb edge, then the settling run
-    stop = first + RUN_TIME
+    stop = first + args.run_us * 1e-6
     save = "v(ref) v(fb) v(clk_out)"
     deck = loop_deck(header, netlist, vdd, args.m, bias, first - 50e-12 / 2, stop, save)
     out = spice.run(deck, folder / "pass2", "pass2")

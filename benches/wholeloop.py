@@ -34,6 +34,28 @@ def preamble(title, header, netlist):
             ".option method=gear reltol=1e-3\n")
 
 
+def open_top():
+    """The top netlist as subcircuit ragpll_open, with its detector taken out and the pumps
+    held idle at the detector's CML levels through its load resistance."""
+    text = (ROOT / "cells" / "ragpll.sp").read_text()
+    lines = text.splitlines()
+    detector = [k for k, line in enumerate(lines) if line.startswith("xpfd ")]
+    opening = [k for k, line in enumerate(lines) if line.startswith(".subckt ragpll ")]
+    closing = [k for k, line in enumerate(lines) if line.strip() == ".ends ragpll"]
+    if len(detector) != 1 or len(opening) != 1 or len(closing) != 1:
+        raise SystemExit("cells/ragpll.sp: expected one .subckt ragpll, one xpfd and one .ends ragpll")
+    lines[opening[0]] = lines[opening[0]].replace(".subckt ragpll ", ".subckt ragpll_open ", 1)
+    lines[closing[0]] = ".ends ragpll_open"
+    lines[detector[0]] = "\n".join([
+        "eidle idle vss vctrl vss 1",
+        "ridleupp idle upp 1k",
+        "ridleupn vdd upn 1k",
+        "ridlednp idle dnp 1k",
+        "ridlednn vdd dnn 1k",
+    ])
+    return "\n".join(lines) + "\n"
+
+
 def top(m, rst, ref_line, pd_line="vpd pd_src 0 0"):
     """Supplies, sources through real impedances, the top and the divider."""
     return f"""

@@ -46,16 +46,16 @@ def corner_inputs(corner, folder):
 
 
 def tuning(corner, folder):
-    """vctrl and gain at 1.0 GHz from the loaded top: eight points across the window, then
+    """vctrl and gain at 1.0 GHz from the top without its detector: eight points across the window, then
     three points 15 mV apart around the 1.0 GHz point."""
     header, netlist = corner_inputs(corner, folder)
     vdd = spice.CORNERS[corner]["vdd"]
-    low, high, vbn_low = hold.window(header, netlist, folder, vdd)
-    rows = hold.tuning_points(header, netlist, folder / "coarse", vdd, np.linspace(low, high, 8), vbn_low)
+    low, high, table = hold.window(header, netlist, folder, vdd)
+    rows = hold.tuning_points(header, netlist, folder / "coarse", vdd, np.linspace(low, high, 8), table, [30e-9] * 8)
     order = np.argsort(rows[:, 1])
-    vctrl, vbn = (float(np.interp(F_TARGET, rows[order, 1], rows[order, j])) for j in (0, 2))
+    vctrl = float(np.interp(F_TARGET, rows[order, 1], rows[order, 0]))
     points = np.array([vctrl - 0.015, vctrl, vctrl + 0.015])
-    fine = hold.tuning_points(header, netlist, folder / "fine", vdd, points, vbn + 0.02)
+    fine = hold.tuning_points(header, netlist, folder / "fine", vdd, points, table, [20e-9] * 3)
     kvco = (fine[2, 1] - fine[0, 1]) / (points[2] - points[0])
     vctrl = float(np.interp(F_TARGET, fine[::-1, 1], points[::-1]))
     bias = [vctrl] + [float(np.interp(F_TARGET, fine[::-1, 1], fine[::-1, j])) for j in (2, 3, 4)]

@@ -2,11 +2,10 @@
 PYTHON ?= python3
 COSIM := build/cosim/divider_cosim.so
 GDS := build/layout/vco_core.gds
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables test pytest signoff pending runs wake clean
 
-all: $(COSIM) $(GDS)
+all: $(COSIM) $(GDS) build/extracted/vco_core_merged.spice
 
 # divider for ngspice d_cosim, built by ngspice's own Verilator script
 $(COSIM): rtl/divider.sv rtl/divider_cosim.v
@@ -18,6 +17,13 @@ $(COSIM): rtl/divider.sv rtl/divider_cosim.v
 $(GDS): layout/vco_core.py layout/pcells.py
 	$(PYTHON) layout/vco_core.py --out $@
 
+# VCO core as Magic extracts it, with shorted dummies dropped and fingers merged.
+# The extraction runs with merged empty, because the configuration names the
+# netlist that this rule writes.
+build/extracted/vco_core_merged.spice: $(GDS) layout/merge_fingers.py signoff/vco_core.toml cells/vco_core.sp cells/delay_cell.sp
+	signoff extract -D merged= --out build/extracted/log signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice --out $@
+
 tables:
 	$(PYTHON) tables/generate.py
 	$(PYTHON) tables/stage.py
@@ -25,9 +31,16 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core's configuration runs on two cores beside the main one, whose spec stage
+# ends on a few long loop runs with cores to spare; its report is printed after.
 test: all pytest
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
-	@$(MAKE) --no-print-directory pending
+	@status=0; \
+	signoff run signoff/vco_core.toml -j 2 > build/vco_core-signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/ragpll.toml || status=1; \
+	wait $$core || status=1; \
+	cat build/vco_core-signoff.log; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 signoff: all
 	signoff run signoff/ragpll.toml

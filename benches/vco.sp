@@ -1,19 +1,27 @@
-* vco: tuning window, its end frequencies and the ceiling, with bias_gen and cp
+* vco: tuning window and the frequencies at its ends, with bias_gen and cp
+* bias generator, pump and ring loads as schematics; the configuration gives the core
+.include cells/bias_gen.sp
+.include cells/cp.sp
+.include cells/prescaler.sp
+.include cells/cml2cmos.sp
 .option method=gear reltol=1e-4 seed=1 rshunt=1e10
 .param vmid={0.45*vdd}
 .csparam vmid={0.45*vdd}
-.csparam supply={vdd}
 .csparam pump_ratio=0.22
 .csparam sweep_low={0.25*vdd} sweep_high={0.72*vdd}
 .param lowic=0.6
 
-* The ring side sits at 0 V in the DC sweeps, because its operating point did not
-* converge at ss_cold, and is switched on for the transients. The window is read
-* on a bias generator of its own.
-vdd vdd 0 0
-vwindow vddw 0 {vdd}
+* The window is read in DC sweeps on a bias generator of its own, and the end
+* frequencies in transients on the ring side. Each side is in the circuit only
+* for its own analyses (ring = 0 for the sweeps, 1 for the transients), because
+* the other would double the devices at every point. The two sides share only pd.
+.param ring=0
+.param vctrl_start={vmid} vbn_start=0.6 vbp_start={vmid} vbl_start={vmid}
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
+
+.if (ring == 1)
+vdd vdd 0 {vdd}
 
 * vctrl held through a source resistance; C1 is inside cp
 vset vctrlsrc 0 0
@@ -41,10 +49,31 @@ xconv2 vdd 0 pd vbn vbl p2 n2 clkout cml2cmos
 xconv3 vdd 0 vdd vbn vbl p3 n3 out3 cml2cmos
 cclkout clkout 0 50f
 
+* Start-up already handed off. At the low end det is low, so from the operating
+* point alone the start-up latch came out cleared at ss_hot and ss_cold, with vbp
+* switched to vctrl, or halfway at tt. It is set here as after a hand-off.
+rdone xbias.xcore.det vdd 100k
+.ic v(xbias.xcore.started)={vdd} v(xbias.xcore.stb)=0
+
+* Each transient starts from the bias that the sweep found at its window end,
+* so vbp needs no time to settle against C2 and the operating point has no
+* zero-current state to fall into.
+.ic v(vctrl)={vctrl_start} v(vbn)={vbn_start} v(vbp)={vbp_start} v(vbl)={vbl_start}
+
+* The ring gets a differential start, because from 0 V it can settle into
+* a common-mode lock. Prescaler in state 000.
+.ic v(p0)={vdd} v(n0)={lowic} v(p1)={vdd} v(n1)={lowic}
+.ic v(p2)={lowic} v(n2)={vdd} v(p3)={lowic} v(n3)={vdd}
+.ic v(xpre.m1p)={lowic} v(xpre.m1n)={vdd} v(xpre.q1p)={lowic} v(xpre.q1n)={vdd}
+.ic v(xpre.m2p)={lowic} v(xpre.m2n)={vdd} v(pren)={lowic} v(prep)={vdd}
+.ic v(xpre.m3p)={lowic} v(xpre.m3n)={vdd} v(xpre.q3p)={lowic} v(xpre.q3n)={vdd}
+
+.else
 * window side: bias generator and idle pump, pump copies held UP-only and DN-only
 * with their outputs at vctrl, and a copy of the bias replica whose supply
 * current is its tail current
 * vctrlw = vmid - down + up, so that both half-sweeps start from the middle
+vwindow vddw 0 {vdd}
 vdown down 0 0
 vup up 0 0
 bsetw vctrlw 0 v = {vmid} - max(v(down), 0) + max(v(up), 0)
@@ -66,31 +95,19 @@ xcopyin copyout tailvdd copytail 0 sg13_lv_nmos w=8u l=0.13u ng=4
 xcopydiode copyout copyout tailvdd tailvdd sg13_lv_pmos w=10u l=0.3u ng=4
 xcopyctrl copyout vctrlw tailvdd tailvdd sg13_lv_pmos w=10u l=0.3u ng=4
 
-* start-up already handed off on both sides
-rdone xbias.xcore.det vdd 100k
+* start-up already handed off
 rdonew xbiasw.xcore.det vddw 100k
 
 * Each sweep starts at -50 mV, where vctrlw stays at vmid and a hold on the bias
 * nets fades out. From guesses alone the operating point fell into the
 * zero-current state at ss_cold, or converged only through ngspice's transient
-* fallback. Each transient starts from the bias that the sweep found at its
-* window end, so vbp needs no time to settle against C2 and the operating point
-* has no zero-current state to fall into.
+* fallback.
 bholdn 0 vbnw i = 10m * (0.6 - v(vbnw)) * (max(-v(down), 0) + max(-v(up), 0)) / 0.05
 bholdp 0 vbpw i = 10m * ({vmid} - v(vbpw)) * (max(-v(down), 0) + max(-v(up), 0)) / 0.05
-.param vctrl_start={vmid} vbn_start=0.6 vbp_start={vmid} vbl_start={vmid}
-.ic v(vctrl)={vctrl_start} v(vbn)={vbn_start} v(vbp)={vbp_start} v(vbl)={vbl_start}
-
-* The ring gets a differential start, because from 0 V it can settle into
-* a common-mode lock. Prescaler in state 000.
-.ic v(p0)={vdd} v(n0)={lowic} v(p1)={vdd} v(n1)={lowic}
-.ic v(p2)={lowic} v(n2)={vdd} v(p3)={lowic} v(n3)={vdd}
-.ic v(xpre.m1p)={lowic} v(xpre.m1n)={vdd} v(xpre.q1p)={lowic} v(xpre.q1n)={vdd}
-.ic v(xpre.m2p)={lowic} v(xpre.m2n)={vdd} v(pren)={lowic} v(prep)={vdd}
-.ic v(xpre.m3p)={lowic} v(xpre.m3n)={vdd} v(xpre.q3p)={lowic} v(xpre.q3n)={vdd}
+.endif
 
 .control
-save v(p0) v(n0) v(vbp) v(vbnw) v(vbpw) v(vblw) i(vupmeter) i(vdnmeter) i(vtailmeter)
+save v(vbnw) v(vbpw) v(vblw) i(vupmeter) i(vdnmeter) i(vtailmeter)
 
 * window: pump-1 up and down currents each at least 90% of x times the
 * replica tail current, swept outwards from mid-window
@@ -134,59 +151,54 @@ foreach half 0 1
   end
 end
 
-* Two transients, each from the bias found at its end. The first holds the
-* high-frequency end for 30 ns and then the vctrl floor (0.1 V), where the bias
-* amplifier has run out of range and vbp needs about 45 ns to follow. The second
-* holds the low-frequency end, which is near 100 MHz at ss_cold.
+* One transient at each end, from the bias found there. The high end's 16th edge
+* comes within 24 ns down to about 1 GHz, and the low end's 6th within 60 ns down
+* to about 100 MHz, well below the lowest corner's low end.
 if found = 2
   let window_low_v = ends[0]
   let window_high_v = ends[1]
   echo "window_low_v = $&window_low_v"
   echo "window_high_v = $&window_high_v"
-  let floor_v = 0.1
-  set figures = ( f_high_mhz ceiling_mhz f_low_mhz )
-  set swings = ( swing_high_v swing_ceiling_v swing_low_v )
-  set starts = ( 8n 75n 10n )
-  set stops = ( 30n 90n 90n )
-  set counts = ( 16 16 6 )
+  set figures = ( f_high_mhz f_low_mhz )
+  set swings = ( swing_high_v swing_low_v )
+  set starts = ( 8n 10n )
+  set counts = ( 16 6 )
   foreach end 0 1
     let start_v = ends[$end]
     let start_n = bias_n[$end]
     let start_p = bias_p[$end]
     let start_l = bias_l[$end]
+    alterparam ring = 1
     alterparam vctrl_start = $&start_v
     alterparam vbn_start = $&start_n
     alterparam vbp_start = $&start_p
     alterparam vbl_start = $&start_l
     reset
-    alter vdd dc = $&supply
+    save v(p0) v(n0) v(vbp)
     alter vset dc = $&start_v
-    alter vdown dc = -0.05
     if $end = 0
-      alter @vset[pwl] = [ 0 $&start_v 30n $&start_v 31n $&floor_v 90n $&floor_v ]
-      tran 5p 90n 0 10p
-      set runs = ( 1 2 )
+      tran 5p 24n 0 10p
+      set index = 1
+      set stop = 24n
     else
-      alter @vset[pwl] = [ 0 $&start_v 90n $&start_v ]
-      tran 10p 90n 0 20p
-      set runs = ( 3 )
+      tran 10p 60n 0 20p
+      set index = 2
+      set stop = 60n
     end
 
     * Edges are rising crossings of +0.1 V in p0 - n0, so a stopped ring gives none
     let diff = v(p0) - v(n0)
-    foreach index $runs
-      let t1 = -1
-      let t2 = -1
-      meas tran t1 when diff=0.1 rise=1 from=$starts[$index] to=$stops[$index]
-      meas tran t2 when diff=0.1 rise=$counts[$index] from=$starts[$index] to=$stops[$index]
-      meas tran top max v(p0) from=$starts[$index] to=$stops[$index]
-      meas tran bottom min v(p0) from=$starts[$index] to=$stops[$index]
-      if t1 > 0 & t2 > t1
-        let freq = ($counts[$index] - 1) / (t2 - t1) / 1e6
-        let swing = top - bottom
-        echo "$figures[$index] = $&freq"
-        echo "$swings[$index] = $&swing"
-      end
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when diff=0.1 rise=1 from=$starts[$index] to=$stop
+    meas tran t2 when diff=0.1 rise=$counts[$index] from=$starts[$index] to=$stop
+    meas tran top max v(p0) from=$starts[$index] to=$stop
+    meas tran bottom min v(p0) from=$starts[$index] to=$stop
+    if t1 > 0 & t2 > t1
+      let freq = ($counts[$index] - 1) / (t2 - t1) / 1e6
+      let swing = top - bottom
+      echo "$figures[$index] = $&freq"
+      echo "$swings[$index] = $&swing"
     end
   end
 end

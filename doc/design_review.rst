@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by three reviewers who worked failing cases through it by hand and with small event models. A second reading of the plan against the specification added case C1. R12 to R21 came from the records of the first transistor landing, after which the plan was revised. Each row gives the failing case, its severity, the fix, the run or test that covers it and its status on this commit. The runs named ``runs/...`` are make targets (``make runs``) whose text results are committed with the commit that made them. Rows of ``signoff/ragpll.toml`` are judged by every ``signoff run``.
+Before design, the plan went through three independent reviews, each hunting one kind of failure (ordinary operation; limits, errors and mode changes; budgets) with cases worked by hand and with small event models. A second reading of the plan against the specification added case C1. R12 to R21 came from the records of the first transistor landing, after which the plan was revised, and R22 and R23 from the records of the drawn core. Each row gives the failing case, its severity, the fix, the run or test that covers it and its status on this commit. The runs named ``runs/...`` are make targets (``make runs``) whose text results are committed with the commit that made them. Rows of ``signoff/ragpll.toml`` are judged by every ``signoff run``.
 
 .. list-table::
    :header-rows: 1

@@ -450,3 +450,13 @@ What remains open: the row is met by 3 ps. The mirror's and the tails' shares fo
 Symptom: after run's rise moved from startup into the release deck (168e319), the clean-clone run of 48f1f53 printed "not run, as no row uses them: release", so no corner printed run_ns.
 Cause: signoff runs only the benches that a row reads, and run_ns had been printed beside startup's rows without a row of its own.
 Fix: project row run_start holds release.run_ns to at most 200 ns, the bias start-up row's limit. The release deck alone gave 40.1 ns (ff_hot) to 91.7 ns (ss_hot) at the four outer corners on the cells of a4417d0.
+
+## Merged fingers ran the extracted ring 13% faster
+Symptom: with the extracted core's fingers merged into one device of ng = 4 each, the open-loop tuning points of hold at tt ran 13% faster than on Magic's netlist (1355 against 1197 MHz at vctrl = 0.512 V, 787 against 693 MHz at 0.610 V), although every net kept the same total width, junction area, perimeter and wiring capacitance.
+Cause: the kit's PSP model does not treat a device of nf = 4 as four devices of nf = 1. At tt, 0.7 V on the gate and 0.6 V on the drain, four 2/0.13 um fingers give 10.15 fF of gate capacitance and 5.54 fF of drain capacitance at 1 GHz, and one 8/0.13 um device of ng = 4 with the same summed areas gives 7.76 fF and 4.30 fF, with the same drain current to ten digits. Magic writes each finger as its own device, so every extracted run so far carried that extra capacitance, part of what the failure log put down to wiring.
+Fix: the merged netlist keeps each finger's width and ng = 1 and gives the count as the kit device's m, with the drain and source areas and perimeters averaged over the fingers, which reproduces four separate fingers exactly (same deck: 10.15 fF and the same current). Figures on the extracted core therefore keep Magic's finger form. Which form is closer to silicon was not settled here.
+
+## A 20 ps step in the loop run moved settling by a reference period (not taken)
+Symptom: hold at tt with a 20 ps maximum step in both the start search and the loop run, on Magic's netlist of the core, settled in 0.44 us against 0.40 us at 10 ps, with phase_error_ps 8.64 against 8.82 and freq_error_ppm -90.5 against -12.9. It took 1125 against 1479 CPU seconds.
+Cause: at 20 ps the ring runs 0.4% slower at 1 GHz for the same vctrl (start search, 691.6 against 693.1 MHz at 0.610 V, 1189.6 against 1197.5 MHz at 0.512 V), so the start point moved from vctrl = 0.5537 to 0.5528 V and every reference period's mean frequency afterwards moved by up to 1300 ppm. The tenth period was -1237 ppm against -906 ppm, on the other side of the 1000 ppm band.
+Fix: none. The loop run keeps its 10 ps step, because the settling figures differ by 40 ns at tt against the 16 ns allowed, and ss_cold and ff_hot were not run at 20 ps.

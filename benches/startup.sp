@@ -1,28 +1,15 @@
 * startup: power-down release with the reference running and the divider held, so run stays low
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include cells/ragpll.sp
-.include benches/divider.inc
+.include benches/top.inc
+
+* $ROOT is filled in only in the deck itself, so the counters' model stays here
 .model counters d_cosim simulation="$ROOT/build/cosim/divider_cosim.so" delay=200p
 
-vsupply vdd 0 {vdd}
-vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-rpd pd_src pd 1k
-vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 19.95n 40n)
-rref ref_src ref 1k
 * rst_n held low
 vrst rst_src 0 0
-rrst rst_src rst_n 1k
-xtop vdd 0 pd ref clk_out div_clk mc fb run ragpll
-xdiv vdd 0 div_clk rst_n mc fb run divider_harness m=40
-cload clk_out 0 50f
 
-* reltol 1e-3 overrides the header's 1e-4, as in the whole-loop decks. At tt it moved no
-* count and no figure by more than 0.6%, for half the CPU time.
-.option method=gear reltol=1e-3 rshunt=1e12
-.csparam half_vdd={vdd/2}
 .control
 save v(xtop.vbn) v(xtop.vctrl) v(xtop.p0) v(xtop.n0) v(run) v(xtop.xbias.xcore.en) v(xtop.xbias.xcore.low)
-tran 5p 420n 0 20p
+tran 5p 420n 0 50p
 
 * hand-off: vbn inside 2% of its value at the end, for good
 meas tran vbn_final avg v(xtop.vbn) from=400n to=420n

@@ -453,10 +453,25 @@ Fix: project row run_start holds release.run_ns to at most 200 ns, the bias star
 
 ## Merged fingers ran the extracted ring 13% faster
 Symptom: with the extracted core's fingers merged into one device of ng = 4 each, the open-loop tuning points of hold at tt ran 13% faster than on Magic's netlist (1355 against 1197 MHz at vctrl = 0.512 V, 787 against 693 MHz at 0.610 V), although every net kept the same total width, junction area, perimeter and wiring capacitance.
-Cause: the kit's PSP model does not treat a device of nf = 4 as four devices of nf = 1. At tt, 0.7 V on the gate and 0.6 V on the drain, four 2/0.13 um fingers give 10.15 fF of gate capacitance and 5.54 fF of drain capacitance at 1 GHz, and one 8/0.13 um device of ng = 4 with the same summed areas gives 7.76 fF and 4.30 fF, with the same drain current to ten digits. Magic writes each finger as its own device, so every extracted run so far carried that extra capacitance, part of what the failure log put down to wiring.
-Fix: the merged netlist keeps each finger's width and ng = 1 and gives the count as the kit device's m, with the drain and source areas and perimeters averaged over the fingers, which reproduces four separate fingers exactly (same deck: 10.15 fF and the same current). Figures on the extracted core therefore keep Magic's finger form. Which form is closer to silicon was not settled here.
+Cause: the kit's model sets the outer fringe capacitance of a device to cfrw = 2e-16 / ng (NMOS) or 1e-16 / ng (PMOS), so it does not treat a device of ng = 4 as four devices of ng = 1. At tt, 0.7 V on the gate and 0.6 V on the drain, four 2/0.13 um fingers give 10.15 fF of gate capacitance and 5.54 fF of drain capacitance at 1 GHz, and one 8/0.13 um device of ng = 4 with the same summed areas gives 7.76 fF and 4.30 fF, with the same drain current to ten digits. Magic writes each finger as its own device, so every extracted run so far carried that extra capacitance, part of what the failure log put down to wiring.
+Fix: the merged netlist keeps each finger's width at one finger and gives the count as the kit device's m, with the drain and source areas and perimeters shared out evenly over the fingers, which reproduces four separate fingers exactly (same deck: 10.15 fF and the same current). The vco_core configuration gives the same figures on it as on Magic's netlist at all five corners (vco_high 1162.2 MHz at ss_hot, vco_low 571.16 MHz at ff_hot). Figures on the extracted core therefore keep Magic's finger form. Which form is closer to silicon was not settled here, and the schematic core, with ng = 4, runs faster for the same reason as well as for its missing wiring.
 
 ## A 20 ps step in the loop run moved settling by a reference period (not taken)
 Symptom: hold at tt with a 20 ps maximum step in both the start search and the loop run, on Magic's netlist of the core, settled in 0.44 us against 0.40 us at 10 ps, with phase_error_ps 8.64 against 8.82 and freq_error_ppm -90.5 against -12.9. It took 1125 against 1479 CPU seconds.
 Cause: at 20 ps the ring runs 0.4% slower at 1 GHz for the same vctrl (start search, 691.6 against 693.1 MHz at 0.610 V, 1189.6 against 1197.5 MHz at 0.512 V), so the start point moved from vctrl = 0.5537 to 0.5528 V and every reference period's mean frequency afterwards moved by up to 1300 ppm. The tenth period was -1237 ppm against -906 ppm, on the other side of the 1000 ppm band.
 Fix: none. The loop run keeps its 10 ps step, because the settling figures differ by 40 ns at tt against the 16 ns allowed, and ss_cold and ff_hot were not run at 20 ps.
+
+## vco bench read its low end with the start-up latch cleared
+Symptom: at the window's low end the vco bench's transient started with the bias generator's start-up latch cleared at ss_hot and ss_cold (and once halfway, 0.598 V, at tt), so vbp was switched to vctrl. f_low_mhz read 202.4 MHz at ss_hot and 145.5 MHz at ss_cold on Magic's netlist.
+Cause: at the low end the detector's output is low, so the latch has no defined state in the transient's operating point, while the window sweep measured the bias with the latch set.
+Fix: the deck sets the latch with initial conditions on its two nodes. f_low_mhz is then 306.8 MHz at ss_hot and 269.3 MHz at ss_cold, with the ring running steadily at a small swing (0.23 and 0.18 V), and the other corners are unchanged.
+
+## Gear at a longer step slowed the running ring in startup (not taken)
+Symptom: startup at tt with gear at a 35, 50 and 70 ps maximum step read f_start_mhz 1.6, 3.3 and 5.4 MHz low against gear at 20 ps, and saved only 11 to 14% of the Newton iterations, because rejected time points rose from 3,286 to between 4,880 and 5,981.
+Cause: gear's numerical damping grows with the step and slows an oscillator, and its error control rejected more points.
+Fix: startup and release run with trapezoidal integration at a 50 ps maximum step. bias_ns moved by at most 0.4 ns and f_start_mhz by at most 0.6 MHz at every corner against gear at 20 ps, run_ns by at most 0.014 ns, with 27 to 49% less CPU time, and the start-up fault reads the same bias_ns either way (185.8 against 185.9 ns at tt, 370.7 against 370.9 ns at ss_hot). Trap at 100 ps cost the same as at 50 ps and read f_start_mhz 3.4 MHz low. The waveforms of vbn and vctrl show no trapezoidal ringing.
+
+## Offset bench settings that moved the offset (not taken)
+Symptom: on seeds 1 to 3 (3.97, 9.53 and 6.76 ps), trtol = 7 moved offset_ps by -1.5 ps on seed 1, trtol = 2 by up to 0.50 ps, reltol 1e-3 by +1.0 to +2.8 ps and trapezoidal integration by up to 0.54 ps, against a tenth of the row's margin of about 0.5 ps. One lead-in period instead of two left settle_ps at 6.5 ps, above the 5 ps at which the deck prints no offset. KLU saved about 1%, since the factor and solve are about 5% of the time.
+Cause: most time points sit on the reference and feedback edges (about 60% at the rising and 27% at the falling ones), where the runt UP and DN pulses need the tight step control, and the measures already read every period from 80 to 320 ns.
+Fix: none. The offset deck is unchanged.

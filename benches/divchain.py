@@ -14,7 +14,7 @@ SWING = 0.35          # least differential swing (half peak-to-peak) of ring and
 BAND = 0.3 * SWING    # edge thresholds at +-30% of it, so a stopped stage gives no edge
 UP_START = 150e-9
 DN_START = 350e-9
-FLOOR_WINDOW = 150e-9  # end of the run, where the floor holds the ring; two of its cycles at ss_cold
+FLOOR_WINDOW = 120e-9  # end of the run, where the floor holds the ring; two of its trips at ff_hot
 
 
 def main():

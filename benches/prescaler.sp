@@ -1,11 +1,9 @@
-* prescaler: 4/5 counts driven by the ring at three points of its range, and its free-running speed
+* prescaler: free-running speed against the ring's frequency at three points of its range
 .option method=gear reltol=1e-4 seed=1
 .param lowic=0.6
 .csparam vsupply={vdd}
 
-* supplies, split so the prescaler's current can be read
 vdd vdd 0 {vdd}
-vpre vdd vddpre 0
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
@@ -23,11 +21,10 @@ xconv1 vdd 0 vdd vbn vbl p1 n1 out1 cml2cmos
 xconv2 vdd 0 vdd vbn vbl p2 n2 out2 cml2cmos
 xconv3 vdd 0 vdd vbn vbl p3 n3 out3 cml2cmos
 
-* mc from a CMOS driver, rising at 62 ns
-vmc mcsrc 0 pulse(0 {vdd} 62n 20p 20p 1 2)
+* the prescaler that loads the ring, mc held low from a CMOS driver
+vmc mcsrc 0 0
 rmc mcsrc mc 1k
-
-xpre vddpre 0 vbn vbp p0 n0 mc outp outn prescaler
+xpre vdd 0 vbn vbp p0 n0 mc outp outn prescaler
 * cml2cmos input
 coutp outp 0 10f
 coutn outn 0 10f
@@ -58,17 +55,21 @@ cfreen freen 0 10f
 .ic v(xpre.m3p)={lowic} v(xpre.m3n)={vdd} v(xpre.q3p)={lowic} v(xpre.q3n)={vdd}
 
 .control
-save v(p0) v(n0) v(outp) v(outn) v(freep) v(freen) v(vbn) i(vpre)
+save v(p0) v(n0) v(freep) v(freen) v(vbn)
 
 * vctrl set by the load swing vdd - vctrl, near 0.5, 1.0 and 1.7 GHz at tt
 set swings = ( 0.55 0.645 0.78 )
+* Each run ends about two output periods of the free-running copy after its last
+* edge at the slowest corner (59 ns, 37 ns and 30 ns at ss_hot). At a 20 ps step the
+* ring reads up to 1% slower than at 10 ps, and each ratio moves by at most 0.011.
+set stops = ( 80n 55n 45n )
 set index = 1
 * worst speed ratio, kept in the const plot across the runs
 let ratio_min = 99
 foreach point low nominal high
   let volts = vsupply - $swings[$index]
   alter vset dc = $&volts
-  tran 5p 165n 0 10p
+  tran 5p $stops[$index] 0 20p
 
   * input period over twenty cycles
   let tin1 = -1
@@ -100,49 +101,9 @@ foreach point low nominal high
   end
 
   let vbnlevel = -1
-  meas tran vbnlevel avg v(vbn) from=12n to=60n
+  meas tran vbnlevel avg v(vbn) from=12n to=40n
   echo "vbn_{$point} = $&vbnlevel"
 
-  * worst of eight output periods, counted in input cycles
-  * Eight divide-by-5 periods at the low point end near 152 ns, hence the 165 ns run.
-  foreach mode 0 1
-    if $mode = 0
-      set td = 12n
-      let nominal = 4
-    else
-      set td = 72n
-      let nominal = 5
-    end
-    let worst = nominal
-    let found = 0
-    let k = 1
-    while k <= 8
-      let ta = -1
-      let tb = -1
-      meas tran ta when v(outp)=v(outn) rise=$&k td=$td
-      let kb = k + 1
-      meas tran tb when v(outp)=v(outn) rise=$&kb td=$td
-      if ta > 0 & tb > ta & tin > 0
-        let ratio = (tb - ta) / tin
-        if abs(ratio - nominal) > abs(worst - nominal)
-          let worst = ratio
-        end
-        let found = found + 1
-      end
-      let k = k + 1
-    end
-    if found = 8
-      echo "ratio_mc{$mode}_{$point} = $&worst"
-    end
-  end
-
-  * power at 1.0 GHz with mc low
-  if $index = 2
-    let ipre = 0
-    meas tran ipre avg i(vpre) from=12n to=60n
-    let power = ipre * vsupply * 1e3
-    echo "power_mw = $&power"
-  end
   let next = $index + 1
   set index = "$&next"
   destroy all
@@ -152,19 +113,5 @@ end
 if const.ratio_min > 0 & const.ratio_min < 99
   echo "speed_ratio_min = $&const.ratio_min"
 end
-
-* power-down, mc held low. The start state moves to vdd too, because a node
-* forced low would be kicked above vdd on release and take microseconds to
-* leak back.
-alterparam lowic = $&vsupply
-reset
-alter vpd dc = $&vsupply
-alter vset dc = $&vsupply
-alter @vmc[pulse] = [ 0 0 0 20p 20p 1 2 ]
-tran 1n 300n
-let ipd = -1
-meas tran ipd avg i(vpre) from=200n to=300n
-let idd_pd = ipd * 1e6
-echo "idd_pd_ua = $&idd_pd"
 .endc
 .end

@@ -35,8 +35,8 @@ Before design, the plan went through three independent reviews, each hunting one
      - Acquisition peaks above 1.1 GHz on average and near the ring's ceiling during kicks, beyond what the divider chain was sized for.
      - major
      - The chain must count up to the ring's ceiling at each corner; the vco bench reaches the vctrl floor.
-     - Row divider_chain (divchain bench, every corner); vco bench prints ceiling_mhz; model and flow slack not built yet.
-     - Partly closed. divchain counts exactly up to the ceiling at every corner (2243 MHz at ss_hot to 3101 MHz at ff_hot, 4c0860a), and the extracted core's vco_high is 1161 MHz at ss_hot. The model's peaks and the flow's slack wait for the model and the flow.
+     - Row divider_chain (divchain bench, UP held to the ceiling, every corner); row ceiling; model and flow slack not built yet.
+     - Partly closed. divchain counts exactly up to the ceiling at every corner (1541.9 MHz at ss_hot to 2699.1 MHz at ff_hot, clean-clone run of 939765c), and the extracted core's vco_high is 1162.2 MHz at ss_hot. The vco bench no longer runs to the vctrl floor, since divchain's ceiling row covers the ring's top with the whole chain attached. The model's peaks and the flow's slack wait for the model and the flow.
    * - R5
      - At wake, ref toggles while fb is held low, so UP latches and pumps vctrl down before the divider counts.
      - major
@@ -60,7 +60,7 @@ Before design, the plan went through three independent reviews, each hunting one
      - major
      - No planted fault on a hold row; the start point from an open-loop run; minutes = 45 on hold and channel; CI time on 2 cores in the README.
      - The CI time recorded in the README.
-     - Open. hold's 1 us run takes 14.8 CPU minutes at tt on the extracted core at reltol 1e-3 (the plan allows 15), and the whole run's time on 8 cores is in the README. It has not been timed on 2 cores (pending row ci_two_cores).
+     - Closed with R22 on 8 cores: no fault aims at a hold row, the start point comes from short open-loop runs, and the whole run of 939765c took 30 min 45 s and 195.9 CPU minutes (README). The 2-core time is under R22.
    * - R9
      - The divider runs in Verilator and draws no current, so power_mw reads about 0.3 mW low.
      - minor
@@ -144,4 +144,16 @@ Before design, the plan went through three independent reviews, each hunting one
      - major
      - The vbp clamp and a lower vctrl clamp bound the ceiling: at least 1.2 GHz at ss_hot, at most four times the counters' shortest period.
      - divchain prints the ceiling and the shortest div_clk period at every corner; the flow's slack rule follows from it.
-     - Partly closed. The ceiling is 1558.0 MHz at ss_hot and 2727.7 MHz at ff_hot, and the shortest div_clk periods are 2.57 ns at ss_hot, 2.35 ns at ss_cold, 1.85 ns at tt, 1.47 ns at ff_hot and 1.48 ns at ff_cold (clean-clone run of 48f1f53). Against the estimates of the counters' path from the Liberty views (2.05 ns slow, 1.38 ns typical, 0.94 ns fast) every corner fits its view. The flow does not exist yet (pending row flow_setup_margin).
+     - Partly closed. The ceiling is 1541.9 MHz at ss_hot and 2699.1 MHz at ff_hot, and the shortest div_clk periods are 2.59 ns at ss_hot, 2.37 ns at ss_cold, 1.87 ns at tt, 1.48 ns at ff_hot and 1.49 ns at ff_cold (clean-clone run of 939765c, at divchain's 20 ps step, about 1% longer than at 10 ps). Against the estimates of the counters' path from the Liberty views (2.05 ns slow, 1.38 ns typical, 0.94 ns fast) every corner fits its view. The flow does not exist yet (pending row flow_setup_margin).
+   * - R22
+     - A clean clone of ba8b2d1 on 8 cores of another machine of the same kind: hold at five corners and channel passed their 45-minute time-outs and divchain its 30, the spec stage ended in ERROR after 5876 s, and the run took 1 h 56 min and 613 CPU minutes.
+     - blocker
+     - The six 1 us loop runs stay and everything around them is cut: hold's start search on the top without its detector, divchain and prescaler cut to what their rows read, release stopped just after its limit, the VCO range rows in the vco_core configuration alone, which runs beside the main one, channel stopped once its locked frequency can be read, and the extracted core's fingers merged. Every time-out is at least 2.5 times its run, and the sequential stages' longest time-outs add up to at most 100 minutes.
+     - A whole ``.ci/run`` on a clean clone with nothing else running, with a table of every bench's runs and minutes in the README; a run of the same commit under ``taskset -c 0-1``.
+     - Closed on 8 cores: the clean-clone run of 939765c took 30 min 45 s of wall time and 195.9 CPU minutes, against 40 minutes and 220, with every time-out at least 2.5 times its longest run and the sequential stages' longest time-outs adding up to 80 minutes (README). Step and tolerance changes were compared on whole benches, and the loop run keeps its 10 ps step, because 20 ps moved settling at tt by a reference period (failure log). On 2 cores it is not closed yet (pending row ci_two_cores).
+   * - R23
+     - A transistor wake of ba8b2d1 at ff_hot on the extracted core swings about 1.0 GHz with a 0.5 us period and decays by only about 0.87 a half-period, so it has not locked at 2.5 us; at tt the extracted core has not locked by 1.7 us, and at ff_cold the wake barely shrinks.
+     - blocker
+     - The large-signal kick is measured from isolated pump pulses of 1 to 20 ns of both signs, its loss between vbp and the ring's phase is found and removed, and the model takes the kick from that run.
+     - Row lock_time (model bench, every corner); transistor wakes on the extracted core at tt, ff_hot and ff_cold under ``runs/``.
+     - Open: the kick run and the model are not built yet (pending rows lock_time and model_agreement).

@@ -482,3 +482,8 @@ Fix: the new setting is kept, with the miss written down here. ring_swing at ff_
 Symptom: the prescaler bench took 8.5 CPU minutes a corner here, most of it in three 165 ns runs that timed eight divide-by-4 and eight divide-by-5 output periods and a 300 ns power-down run, none of which a row reads.
 Cause: the count checks and the power-down current are divchain's and pd's rows, where they run on the whole chain.
 Fix: each point now runs only until the free-running copy has given its periods (80, 55 and 45 ns), at a 20 ps step, with mc held low. speed_ratio_min moved from 0.8277 to 0.8292 (tt), 0.8862 to 0.8875 (ss_hot) and 0.7962 to 0.8016 (ff_cold), against a tenth of the margin of about 0.045. One run takes 71 to 96 CPU seconds.
+
+## Whole sign-off run past its time on another machine
+Symptom: a clean clone of ba8b2d1, run as CI runs it on 8 cores of another machine of the same kind, stopped hold at five corners and channel at their 45-minute time-outs and divchain at five corners at its 30, and the spec stage ended in ERROR after 5876 s. The run took 1 h 56 min and 613 CPU minutes, against 49 minutes for 48f1f53 on another machine.
+Cause: a 1 us whole-loop run is about 100,000 time points of about 500 PSP devices, 144 of them the extracted core's separate fingers, and hold searched its start point on the whole top for 16 to 21 minutes a corner before it. divchain ran 650 ns at a 10 ps step and reltol 1e-4, the prescaler bench three 165 ns runs a corner, and the vco bench ran in both configurations. Time-outs sat near the runs, so a machine two times slower could not finish.
+Fix: the start search runs on the top without its detector, one short run a point from the DC sweep's bias; the core is Magic's netlist with its dummies dropped and its fingers merged as m; divchain, prescaler, startup, release, cp and vco are cut as the entries above give; the vco bench runs in the vco_core configuration alone, beside the main one; channel stops 0.7 us after its first fb. The clean-clone run of 939765c took 30 min 45 s and 195.9 CPU minutes on 8 cores, with every time-out at least 2.5 times its longest run.

@@ -157,3 +157,9 @@ Before design, the plan went through three independent reviews, each hunting one
      - The large-signal kick is measured from isolated pump pulses of 1 to 20 ns of both signs, its loss between vbp and the ring's phase is found and removed, and the model takes the kick from that run.
      - Row lock_time (model bench, every corner); transistor wakes on the extracted core at tt, ff_hot and ff_cold under ``runs/``.
      - Open: the kick run and the model are not built yet (pending rows lock_time and model_agreement).
+   * - R24
+     - pd low through the supply's rise leaves the bias dead (tt). ref through a buf_1 fails phase_error at ss_hot.
+     - major
+     - The README states both as conditions of use.
+     - Failure log runs on 0f48be7.
+     - Open in the circuit.

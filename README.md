@@ -15,7 +15,9 @@ ragpll is a self-biased integer-N clock synthesizer on IHP SG13G2. It multiplies
            +--------------------------------+
 ```
 
-Every analog block is a schematic on sg13_lv devices, and the VCO core is drawn (layout/vco_core.py) and simulated extracted wherever a bench uses it. The whole loop settles from 2.5% low and holds its static phase error within 15 ps at all five corners, the divider chain counts exactly from power-down release through the ceiling and back to the floor at every corner, and the start-up, range floor, window, bias loop and pump rows hold at all five corners. The transistor wake at typical locks in 1.505 us. The open items stay in `signoff/pending`.
+pd high powers the analog blocks down, and the divider is held in reset with it. pd must be held high while the supply rises and released once vdd is within 1.08 to 1.32 V. The start-up circuit acts on pd's release, and with pd held low through power-up the bias can stay at zero current, with no clock (seen failing at tt, failure log).
+
+Every analog block is a schematic on sg13_lv devices, and the VCO core is drawn (layout/vco_core.py) and simulated extracted wherever a bench uses it. The whole loop settles from 2.5% low and holds its static phase error within 15 ps at all five corners with the reference's edge of hold's bench, the divider chain counts exactly from power-down release through the ceiling and back to the floor at every corner, and the start-up, range floor, window, bias loop and pump rows hold at all five corners. The transistor wake at typical locks in 1.505 us, and at ff_hot and ff_cold it does not lock within 2 us, failing. The open items stay in `signoff/pending`.
 
 ## Results
 
@@ -48,11 +50,11 @@ The table gives each row at its worst corner, from the whole `.ci/run` of 939765
 | active_power | at most 7 mW | analog part 5.26 mW, divider not added | tt | hold | extracted |
 | pd_current | at most 20 uA | analog part 3.53 uA, divider not added | ff_hot | pd | extracted |
 
-The model's rows (lock_time, model_agreement, the stretch rows), the counters' logic and reset rows and the flow's rows are not built yet.
+The model's rows (lock_time, model_agreement, the stretch rows), the counters' logic and reset rows and the flow's rows are not built yet. lock_time is missed on transistors as well, since the wake does not lock within 2 us at ff_hot or ff_cold.
 
 The transistor wake (`make wake`, tt, M = 40) locks 1.505 us after power-down release, to within 0.1% of 1.0 GHz over a reference period (`runs/wake_tt.txt`, f24b56d, the netlists of 48f1f53). Its first overshoot reaches 1.25 GHz, and the swings about 1.0 GHz then fall from +248 to -178, +127, -94 and +48 MHz. The earlier cells of d71cc4c locked in 1.985 us, with overshoots that decayed more slowly. The failure log gives each earlier attempt and its cause.
 
-The divider's fb output reaches the detector through a kit sg13g2_buf_4. The detector's input gates delay a slow edge more than the reference's 50 ps edge, and through a buf_1 the loop held fb 49 to 62 ps early at the slow corners (hold at ss_hot and ss_cold, clean-clone run of 6ffb25e). The flow must keep that cell (or a stronger one) on fb.
+The divider's fb output reaches the detector through a kit sg13g2_buf_4. The detector's input gates delay a slow edge more than the reference's 50 ps edge, and through a buf_1 the loop held fb 49 to 62 ps early at the slow corners (hold at ss_hot and ss_cold, clean-clone run of 6ffb25e). The flow must keep that cell (or a stronger one) on fb. The reference must reach ref with an edge as fast as hold's (a 50 ps source edge through 1 kohm). A slower edge puts fb late at lock, and with ref driven from a kit sg13g2_buf_1 the static phase error fails its 30 ps limit at ss_hot (failure log).
 
 The ring's ceiling bounds the counters' clock. divchain's shortest div_clk period is 1.48 ns at ff_hot, 1.49 ns at ff_cold, 1.87 ns at tt, 2.37 ns at ss_cold and 2.59 ns at ss_hot (clean-clone run of 939765c, at divchain's 20 ps step, which reads these periods about 1% longer than the 10 ps step did). The counters' register-to-register path estimated from the Liberty views is 2.05 ns slow, 1.38 ns typical and 0.94 ns fast, so each view fits the periods of its own corners. The flow's slack rule will hold the routed counters to these periods.
 

@@ -487,3 +487,35 @@ Fix: each point now runs only until the free-running copy has given its periods 
 Symptom: a clean clone of ba8b2d1, run as CI runs it on 8 cores of another machine of the same kind, stopped hold at five corners and channel at their 45-minute time-outs and divchain at five corners at its 30, and the spec stage ended in ERROR after 5876 s. The run took 1 h 56 min and 613 CPU minutes, against 49 minutes for 48f1f53 on another machine.
 Cause: a 1 us whole-loop run is about 100,000 time points of about 500 PSP devices, 144 of them the extracted core's separate fingers, and hold searched its start point on the whole top for 16 to 21 minutes a corner before it. divchain ran 650 ns at a 10 ps step and reltol 1e-4, the prescaler bench three 165 ns runs a corner, and the vco bench ran in both configurations. Time-outs sat near the runs, so a machine two times slower could not finish.
 Fix: the start search runs on the top without its detector, one short run a point from the DC sweep's bias; the core is Magic's netlist with its dummies dropped and its fingers merged as m; divchain, prescaler, startup, release, cp and vco are cut as the entries above give; the vco bench runs in the vco_core configuration alone, beside the main one; channel stops 0.7 us after its first fb. The clean-clone run of 939765c took 30 min 45 s and 195.9 CPU minutes on 8 cores, with every time-out at least 2.5 times its longest run.
+
+## Supply ramp with pd low left the bias at zero current (not fixed)
+Symptom: the whole top at tt with the loop held open (run, fb, mc and ref low through 1 kohm), clk_out loaded with 50 fF, pd from a kit sg13g2_buf_1 held low, and the supply ramped from 0 V in 1 ns or in 1 us with no initial condition, gave no clk_out crossing in the last 100 ns of the 500 ns after the ramp. The ring did not run at all (p0 - n0 flat), with vbn at 0.119 V (1 ns ramp) and 0.122 V (1 us ramp), vbp near 1.15 V and vctrl at 0.627 V. With pd held high through the same two ramps and released 100 ns after them, vbn came within 2% of its final 0.488 V 76 ns after the release and clk_out crossed mid-supply 62 times in the last 100 ns (trial deck of the top under /tmp, 0f48be7, extracted core, waveforms read).
+Cause: the start-up latch (started, stb) is cleared only by pd. With pd low it powers up set, so en stays low and neither the vbn kick nor the vbp and vbl follow switches ever act. In the 1 ns ramp det was pulled to 0.7 V during the ramp, before the references settled, and set the latch. In the 1 us ramp the latch came up set at about 0.45 V of supply while det was still low. The range floor then pulled vctrl down from the supply until det read high near 0.63 V, because det senses vctrl and not the replica's current. The amplifier's tail is fed from vbp, which stayed near vdd, so the bias loop stayed in its zero-current state. Only the free latch was run. Pushing it into either state during the ramp was not tried.
+Fix: none in the circuit. The README states that pd must be held high while the supply rises and released once vdd is inside its range.
+
+## A slower reference edge put fb late at lock (not fixed)
+Symptom: hold at ss_hot (M = 40, extracted core, fb through a buf_4, clk_out at 50 fF) with only the reference's drive changed, in copies of the bench on 0f48be7:
+
+| Drive of ref | 20-80% rise at the ref pin | phase_error_ps | settle_us |
+|---|---|---|---|
+| 50 ps source edge through 1 kohm (the bench's own) | 41.8 ps | 5.87 | 0.28 |
+| 100 ps source edge through a kit sg13g2_buf_2 | 88.1 ps | 29.19 | 0.28 |
+| 100 ps source edge through a kit sg13g2_buf_1 | 175.1 ps | 60.51, fails its 30 ps | 0.28 |
+
+With either buffer, fb lagged ref in every period after about 0.35 us, and the loop settled alike in all three runs.
+Cause: the detector's input gates delay a slow edge more than a fast one, as they did fb's edge through a buf_1 (entry above), so the loop settles with fb's mid-supply crossing later than ref's by about the extra delay of ref's slow edge.
+Fix: none in the circuit. The README states the reference's drive as a condition of the static phase error. Every hold run drives ref from a 50 ps source edge through 1 kohm, so the rows never meet a slower edge.
+
+## Wake at the fast corners did not lock within 2 us (not fixed)
+Symptom: benches/wake.py at ff_hot and ff_cold on 0f48be7 (M = 40, pd released at 20 ns from a powered-down operating point, reference running, run to 2.48 us after the release), on the schematic core as `make wake` runs it and, in a copy of the bench, on the extracted core:
+
+| Corner | Core | Lock to 0.1% of 1.0 GHz | Last swing of the reference-period mean |
+|---|---|---|---|
+| ff_hot | schematic | none by 2.48 us | 896 to 1111 MHz |
+| ff_hot | extracted | none by 2.48 us | 844 to 1126 MHz |
+| ff_cold | schematic | 2.305 us, past the 2 us limit | settled |
+| ff_cold | extracted | none by 2.48 us | 713 to 1293 MHz |
+
+The ring ran throughout, and the mean frequency swung about 1.0 GHz with a period of about 0.5 us at ff_hot and 0.42 us at ff_cold (waveforms read). On the extracted core its peaks fell only from 1379 to 1126 MHz at ff_hot and from 1406 to 1293 MHz at ff_cold over the run. The same wake at tt locks in 1.505 us on the same cells (runs/wake_tt.txt).
+Cause: not separated. In every swing the kicks of vbp - vctrl reach the vbp clamps' levels (about +0.1 and -0.06 V), which clip pump 2's proportional path, the same picture as the design review's R23 on ba8b2d1. Whether the clamps or another large-signal loss of the kick sets the weak damping was not tested.
+Fix: none yet. lock_time stays pending, and the README states that the wake misses 2 us at ff_hot and ff_cold.

@@ -15,7 +15,7 @@ ragpll is a self-biased integer-N clock synthesizer on IHP SG13G2. It multiplies
            +--------------------------------+
 ```
 
-pd high powers the analog blocks down, and the divider is held in reset with it. pd must be held high while the supply rises and released once vdd is within 1.08 to 1.32 V. The start-up circuit acts on pd's release, and with pd held low through power-up the bias can stay at zero current, with no clock (seen failing at tt, failure log).
+pd high powers the analog blocks down. pd must be held high while the supply rises and released once vdd is within 1.08 to 1.32 V. The start-up circuit acts on pd's release, and with pd held low through power-up the bias can stay at zero current, with no clock (seen failing at tt, failure log).
 
 Every analog block is a schematic on sg13_lv devices, and the VCO core is drawn (layout/vco_core.py) and simulated extracted wherever a bench uses it. The whole loop settles from 2.5% low and holds its static phase error within 15 ps at all five corners with the reference's edge of hold's bench, the divider chain counts exactly from power-down release through the ceiling and back to the floor at every corner, and the start-up, range floor, window, bias loop and pump rows hold at all five corners. The transistor wake at typical locks in 1.505 us, and at ff_hot and ff_cold it does not lock within 2 us, failing. The open items stay in `signoff/pending`.
 

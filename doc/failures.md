@@ -489,7 +489,7 @@ Cause: a 1 us whole-loop run is about 100,000 time points of about 500 PSP devic
 Fix: the start search runs on the top without its detector, one short run a point from the DC sweep's bias; the core is Magic's netlist with its dummies dropped and its fingers merged as m; divchain, prescaler, startup, release, cp and vco are cut as the entries above give; the vco bench runs in the vco_core configuration alone, beside the main one; channel stops 0.7 us after its first fb. The clean-clone run of 939765c took 30 min 45 s and 195.9 CPU minutes on 8 cores, with every time-out at least 2.5 times its longest run.
 
 ## Supply ramp with pd low left the bias at zero current (not fixed)
-Symptom: the whole top at tt with the loop held open (run, fb, mc and ref low through 1 kohm), clk_out loaded with 50 fF, pd from a kit sg13g2_buf_1 held low, and the supply ramped from 0 V in 1 ns or in 1 us with no initial condition, gave no clk_out crossing in the last 100 ns of the 500 ns after the ramp. The ring did not run at all (p0 - n0 flat), with vbn at 0.119 V (1 ns ramp) and 0.122 V (1 us ramp), vbp near 1.15 V and vctrl at 0.627 V. With pd held high through the same two ramps and released 100 ns after them, vbn came within 2% of its final 0.488 V 76 ns after the release and clk_out crossed mid-supply 62 times in the last 100 ns (trial deck of the top under /tmp, 0f48be7, extracted core, waveforms read).
+Symptom: the whole top at tt with the loop held open (run, fb, mc and ref low through 1 kohm), clk_out loaded with 50 fF, pd from a kit sg13g2_buf_1 held low, and the supply ramped from 0 V in 1 ns or in 1 us with no initial condition, gave no clk_out crossing in the last 100 ns of the 500 ns after the ramp. The ring did not run at all (p0 - n0 flat), with vbn at 0.119 V (1 ns ramp) and 0.122 V (1 us ramp), vbp near 1.15 V and vctrl at 0.627 V. With pd held high through the same two ramps and released 100 ns after them, vbn came within 2% of its final 0.488 V 76 ns after the release and clk_out had 62 rising edges in the last 100 ns (about 620 MHz with the loop open) (trial deck of the top under /tmp, 0f48be7, extracted core, waveforms read).
 Cause: the start-up latch (started, stb) is cleared only by pd. With pd low it powers up set, so en stays low and neither the vbn kick nor the vbp and vbl follow switches ever act. In the 1 ns ramp det was pulled to 0.7 V during the ramp, before the references settled, and set the latch. In the 1 us ramp the latch came up set at about 0.45 V of supply while det was still low. The range floor then pulled vctrl down from the supply until det read high near 0.63 V, because det senses vctrl and not the replica's current. The amplifier's tail is fed from vbp, which stayed near vdd, so the bias loop stayed in its zero-current state. Only the free latch was run. Pushing it into either state during the ramp was not tried.
 Fix: none in the circuit. The README states that pd must be held high while the supply rises and released once vdd is inside its range.
 
@@ -503,7 +503,7 @@ Symptom: hold at ss_hot (M = 40, extracted core, fb through a buf_4, clk_out at 
 | 100 ps source edge through a kit sg13g2_buf_1 | 175.1 ps | 60.51, fails its 30 ps | 0.28 |
 
 With either buffer, fb lagged ref in every period after about 0.35 us, and the loop settled alike in all three runs.
-Cause: the detector's input gates delay a slow edge more than a fast one, as they did fb's edge through a buf_1 (entry above), so the loop settles with fb's mid-supply crossing later than ref's by about the extra delay of ref's slow edge.
+Cause: the detector's input gates delay a slow edge more than a fast one, as they did fb's edge through a buf_1 (entry "Static phase error at the slow corners came from fb's edge"), so the loop settles with fb's mid-supply crossing later than ref's by about the extra delay of ref's slow edge.
 Fix: none in the circuit. The README states the reference's drive as a condition of the static phase error. Every hold run drives ref from a 50 ps source edge through 1 kohm, so the rows never meet a slower edge.
 
 ## Wake at the fast corners did not lock within 2 us (not fixed)
